@@ -36,12 +36,12 @@ xib3 BOFF BY VDD VSS carrier_inv wn=4 wp=8
 xib4 BON BOFF VDD VSS carrier_inv wn=4 wp=8
 
 * EXC_P switches, to VREF in phase A and to VSS in phase B
-xpp EXC_P AOFF VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ LVT, 0.9 V of gate drive
+xpp EXC_P AOFF VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ LVT, 0.9 V of gate drive
 xpn EXC_P AON VREF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ helps near VSS
 xpg EXC_P BON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ well under 100 Ohm
 
 * EXC_N switches, the mirror image
-xnp EXC_N BOFF VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+xnp EXC_N BOFF VREF VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 xnn EXC_N BON VREF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xng EXC_N AON VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -3,9 +3,9 @@
 .subckt dac D DB CLK TEST IREF VGP1 VGN1 VGP2 VGN2 VDD VSS
 
 * unit current, IREF/40 in every unit device
-xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 $ 40 units take IREF
-xmpr VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 $ 5 uA for the PMOS diode
-xmpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 20 PMOS units
+xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40 $ 40 units take IREF
+xmpr VBP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 mult=20 $ 5 uA for the PMOS diode
+xmpd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20 $ 20 PMOS units
 
 * input buffers
 xid1 DX D VDD VSS dac_inv
@@ -50,10 +50,10 @@ xhb P N S2 S2B S1B S1 VBN VBP VDD VSS dac_half units={units}
 * Regular-threshold NMOS switches sat near threshold with their source at 0.75 V
 * (ss_cold) and dropped 0.3 V, so the steering switches are LVT.
 .subckt dac_half P N GPP GPN GNP GNN VBN VBP VDD VSS units=1
-xsrc SRC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} $ L = 8 um keeps 0.3 %/V
+xsrc SRC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} mult={units} $ L = 8 um keeps 0.3 %/V
 xspp P GPP SRC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT, 0.9 V of gate drive
 xspn N GPN SRC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk SNK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} $ 0.25 uA a unit
+xsnk SNK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={units} mult={units} $ 0.25 uA a unit
 xsnp P GNP SNK VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT, source near 0.9 V
 xsnn N GNN SNK VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dac_half

@@ -5,24 +5,24 @@
 .subckt ota INP INN OUTP OUTN SENP SENN VCM IB VDD VSS
 
 * bias diode, 10 uA unit at 1.25 uA/um for a 0.13 V saturation voltage
-xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 mult=1
 
 * tail, 16 units, long for output resistance
-xmt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16
+xmt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
 
 * input pair, 80 uA each at gm/Id of about 20 for noise
-xm1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24
-xm2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24
+xm1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24 mult=24
+xm2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24 mult=24
 
 * first-stage loads, eight times the common-mode diode, low gm/Id for noise
-xm3 XP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
-xm4 XN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+xm3 XP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xm4 XN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 
 * second stage, 120 uA each, 1.7 mS keeps the output pole above the loop crossing
-xm5 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18
-xm6 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18
-xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
-xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12
+xm5 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18
+xm6 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18
+xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
+xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 
 * Miller compensation, 3 pF and about 1/gm of the second stage
 xrzp XP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3

@@ -174,8 +174,8 @@ cwmn MN VSS 100f
 
 * Transmission gate, one unit per bank unit
 .subckt resonator_switch A B ON OFF VDD VSS units=1
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} $ about 5 kOhm, w R C = 5e-4 on 32.6 fF
-xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} $ keeps the gate on at 0.9 V, slow and cold
+xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units} $ about 5 kOhm, w R C = 5e-4 on 32.6 fF
+xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ keeps the gate on at 0.9 V, slow and cold
 .ends resonator_switch
 
 * Bank control inverter
