@@ -1,15 +1,9 @@
 * Bias currents and common-mode reference
 
-.subckt bias IREF VREF VCM IB1 IB2 IDAC VDD VSS
+.subckt bias IREF VREF VCM IB1 IB2 VDD VSS
 
-* input diode, cascode gate held 0.3 V above the mirror gate by rn
-xrn IREF NG VSS sky130_fd_pr__res_high_po w=0.35 l=30
-xmnc NG IREF NS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn NS NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* NMOS copy feeding the PMOS diode
-xmn2 NS2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmnc2 PA IREF NS2 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* input copy of the DAC's reference diode, which takes IREF itself
+xmn PA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40 $ same unit as the DAC, 10 uA
 
 * low-threshold PMOS diode for headroom at 1.62 V, cascode gate held 0.25 V below the mirror gate by rp
 xrp PG PA VSS sky130_fd_pr__res_high_po w=0.35 l=25
@@ -21,8 +15,6 @@ xmp1 PS1 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.5
 xmpc1 IB1 PA PS1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp2 PS2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpc2 IB2 PA PS2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp3 PS3 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpc3 IDAC PA PS3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VCM low-pass, 2.4 MOhm and 10 pF
 xrf1 VREF F1 VSS sky130_fd_pr__res_high_po w=0.35 l=293
@@ -38,5 +30,4 @@ xcf VCM VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * wire loads
 cwpg PG VSS 5f
 cwpa PA VSS 5f
-cwng NG VSS 5f
 .ends bias

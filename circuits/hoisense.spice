@@ -10,7 +10,7 @@
 + TEST
 
 * references
-xbias IREF VREF VCM IB1 IB2 IDAC VDD VSS bias
+xbias IREF VREF VCM IB1 IB2 VDD VSS bias
 xcarrier CLK RST_N TEST VREF EXC_P EXC_N CAR VDD VSS carrier_driver
 
 * bridge input resistors
@@ -35,7 +35,7 @@ xres2 VGP2 VGN2 OUTP2 OUTN2
 
 * quantizer and feedback
 xcomparator OUTP2 OUTN2 CLK D DB VDD VSS comparator
-xdac D DB CLK TEST IDAC VGP1 VGN1 VGP2 VGN2 VDD VSS dac
+xdac D DB CLK TEST IREF VGP1 VGN1 VGP2 VGN2 VDD VSS dac
 xdout D DOUT VDD VSS hoisense_buffer
 
 * wire loads

@@ -10,6 +10,9 @@ UNIT_CURRENT = IREF / 40
 RIN = 2.5e3
 BRIDGE = 8e-12
 R12 = 50e3
+RN = 12.7e3
+# Q the loop is mapped for; the trim leaves 450 to 1000
+Q_DESIGN = 400
 SIGNS = {"nrz1": -1, "rz1": 1, "nrz2": -1, "rz2": 1}
 
 

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from hoisense.loop import F0, T, Pulses, dac1_phasor
+from hoisense import design
+from hoisense.loop import F0, T, Pulses, Resonator, dac_phasor
 
 FULL_SCALE = 1e-12
 SETTLE = 32
@@ -39,21 +40,27 @@ def bitstream_phasor(bits, carrier, settle=SETTLE):
     return 2 * correlation * np.exp(-1j * np.pi / 4)
 
 
-def design_gain(weights, pulses=Pulses(), vref=0.9, rin=2.5e3, bridge=8e-12):
+def design_gain(weights, pulses=Pulses(), vref=0.9, rin=2.5e3, bridge=8e-12, q1=design.Q_DESIGN):
     """Bitstream phasor per farad of imbalance, from the design's own values.
 
-    The loop forces DAC1's fs/4 current to cancel the bridge current, whose packets
-    enter on the CLK falling edge half a clock before CAR's first +1 decision.
+    The loop drives the comparator input's fs/4 part to zero, so the bridge current I and
+    the bitstream phasor B meet H1 (I + D1 B) / R12 + D2 B = 0, with H1 the first resonator
+    at f0 and D1, D2 the DAC phasors. The bridge's packets enter on the CLK falling edge
+    half a clock before CAR's first +1 decision. An infinite q1 leaves B = -I / D1.
     """
-    nrz1, rz1 = weights[0], weights[1]
+    nrz1, rz1, nrz2, rz2 = weights
     w0 = 2 * np.pi * F0
     packet_phase = np.exp(-1j * w0 * (-T / 2))
     network = 1 / (1 + 1j * w0 * rin * bridge)
     input_per_farad = vref / T * packet_phase * network
-    return -input_per_farad / dac1_phasor(nrz1, rz1, pulses)
+    feedback = dac_phasor(nrz1, rz1, pulses)
+    if np.isfinite(q1):
+        first = Resonator(F0, q1, F0, design.RN).response(F0)
+        feedback = feedback + dac_phasor(nrz2, rz2, pulses) * design.R12 / first
+    return -input_per_farad / feedback
 
 
-def estimate(bits, carrier, weights, pulses=Pulses(), vref=0.9, rin=2.5e3, bridge=8e-12):
+def estimate(bits, carrier, weights, pulses=Pulses(), vref=0.9, rin=2.5e3, bridge=8e-12, q1=design.Q_DESIGN):
     """Imbalance in farads (real part) and the quadrature residue in farads."""
-    value = bitstream_phasor(bits, carrier) / design_gain(weights, pulses, vref, rin, bridge)
+    value = bitstream_phasor(bits, carrier) / design_gain(weights, pulses, vref, rin, bridge, q1)
     return value.real, value.imag

@@ -37,7 +37,8 @@ class Resonator:
 class Pulses:
     """DAC pulse edges relative to the comparator's decision (CLK rising edge)."""
 
-    delay: float = 8e-9
+    # Comparator, latch and DAC switch together: 1.0 ns at tt, 0.8 ns at ff_hot and 1.6 ns at ss_cold
+    delay: float = 1.1e-9
     rz_start: float = T / 2
     rz_stop: float = T
 
@@ -145,9 +146,9 @@ def pulse_phasor(start, stop, amplitude=1.0):
     return amplitude * (np.exp(-1j * w0 * start) - np.exp(-1j * w0 * stop)) / (1j * w0)
 
 
-def dac1_phasor(nrz1, rz1, pulses):
-    """fs/4 current phasor of DAC1 per unit phasor of the bitstream, per side."""
-    return (pulse_phasor(pulses.delay, T + pulses.delay, nrz1) + pulse_phasor(pulses.rz_start, pulses.rz_stop, rz1)) / T
+def dac_phasor(nrz, rz, pulses):
+    """fs/4 current phasor of one resonator's DAC per unit phasor of the bitstream, per side."""
+    return (pulse_phasor(pulses.delay, T + pulses.delay, nrz) + pulse_phasor(pulses.rz_start, pulses.rz_stop, rz)) / T
 
 
 def simulate(first, second, r12, weights, pulses, dcap, cycles, vref=0.9, tau=20e-9, substeps=8):

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hoisense.design import R12, SIGNS, UNIT_CURRENT  # noqa: E402
-from hoisense.loop import Pulses, Resonator, dac1_phasor, map_weights  # noqa: E402
+from hoisense.design import Q_DESIGN, R12, RN, SIGNS, UNIT_CURRENT  # noqa: E402
+from hoisense.loop import Pulses, Resonator, dac_phasor, map_weights  # noqa: E402
 
 INPUT_FULL_SCALE = 1e-12 * 0.9 / 500e-9
 
@@ -21,15 +21,15 @@ def even_units(current):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--f1", type=float, default=500e3, help="resonator 1 centre frequency (Hz)")
-    parser.add_argument("--q1", type=float, default=400.0)
+    parser.add_argument("--q1", type=float, default=Q_DESIGN)
     parser.add_argument("--z1", type=float, default=500e3, help="resonator 1 input zero (Hz)")
     parser.add_argument("--f2", type=float, default=500e3)
-    parser.add_argument("--q2", type=float, default=400.0)
+    parser.add_argument("--q2", type=float, default=Q_DESIGN)
     parser.add_argument("--z2", type=float, default=500e3)
-    parser.add_argument("--rn", type=float, default=12.7e3, help="resonator DC transimpedance (ohm)")
+    parser.add_argument("--rn", type=float, default=RN, help="resonator DC transimpedance (ohm)")
     parser.add_argument("--r12", type=float, default=R12, help="coupling resistor (ohm)")
-    parser.add_argument("--delay", type=float, default=8e-9, help="comparator-to-DAC delay (s)")
-    parser.add_argument("--nrz1-units", type=int, default=0, help="fix NRZ1 units instead of searching")
+    parser.add_argument("--delay", type=float, default=Pulses().delay, help="comparator-to-DAC delay (s)")
+    parser.add_argument("--nrz1-units", type=int, default=14, help="NRZ1 units, which set the DAC scale against the bridge (0 searches)")
     parser.add_argument("--output", default="circuits/dac_weights.spice")
     args = parser.parse_args()
 
@@ -54,7 +54,7 @@ def main():
         raise SystemExit(f"weight signs {signs} differ from the DAC's wiring {list(SIGNS.values())}")
 
     # Check the DAC1 full scale against the bridge
-    dac_full_scale = np.sqrt(2) * abs(dac1_phasor(designed[0], designed[1], pulses))
+    dac_full_scale = np.sqrt(2) * abs(dac_phasor(designed[0], designed[1], pulses))
     headroom_db = 20 * np.log10(INPUT_FULL_SCALE / dac_full_scale)
     print(f"units NRZ1 {units[0]} RZ1 {units[1]} NRZ2 {units[2]} RZ2 {units[3]}, signs {signs}")
     print(f"bridge full scale at {headroom_db:.1f} dB of DAC1 fs/4 full scale")

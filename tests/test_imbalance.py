@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from hoisense import design, imbalance
-from hoisense.loop import F0, T, Pulses, Resonator, dac1_phasor, map_weights, simulate
+from hoisense.loop import F0, T, Pulses, Resonator, dac_phasor, map_weights, simulate
 
 CARRIER = np.array([1.0, 1.0, -1.0, -1.0] * 64)
 WEIGHTS = design.dac_weights()
@@ -33,9 +33,9 @@ def packet_train_phasor(tau, vref=0.9, dcap=1e-12, points=20000):
 def test_packet_train_of_80_ns_reads_0941_before_correction():
     print("\ncase 80 ns packet train, DR4")
     phasor = packet_train_phasor(80e-9)
-    bits = ideal_bits(-phasor / dac1_phasor(WEIGHTS[0], WEIGHTS[1], Pulses()))
-    raw, _ = imbalance.estimate(bits, CARRIER, WEIGHTS, rin=0.0)
-    corrected, residue = imbalance.estimate(bits, CARRIER, WEIGHTS, rin=10e3, bridge=8e-12)
+    bits = ideal_bits(-phasor / dac_phasor(WEIGHTS[0], WEIGHTS[1], Pulses()))
+    raw, _ = imbalance.estimate(bits, CARRIER, WEIGHTS, rin=0.0, q1=np.inf)
+    corrected, residue = imbalance.estimate(bits, CARRIER, WEIGHTS, rin=10e3, bridge=8e-12, q1=np.inf)
     print(f"  in-phase {raw * 1e12:.4f} pF before correction, {corrected * 1e12:.4f} pF after, quadrature {residue * 1e12:.4f} pF")
     assert raw / 1e-12 == pytest.approx(0.941, abs=0.002)
     assert corrected / 1e-12 == pytest.approx(1.0, abs=0.002)
@@ -57,10 +57,10 @@ def test_behavioural_loop_is_recovered(dcap):
 def test_carrier_one_clock_late_gives_the_quadrature():
     print("\ncase CAR one clock late")
     phasor = packet_train_phasor(20e-9)
-    bits = ideal_bits(-phasor / dac1_phasor(WEIGHTS[0], WEIGHTS[1], Pulses()))
-    right, _ = imbalance.estimate(bits, CARRIER, WEIGHTS)
-    late, quadrature = imbalance.estimate(bits, np.roll(CARRIER, 1), WEIGHTS)
-    inverted, _ = imbalance.estimate(bits, -CARRIER, WEIGHTS)
+    bits = ideal_bits(-phasor / dac_phasor(WEIGHTS[0], WEIGHTS[1], Pulses()))
+    right, _ = imbalance.estimate(bits, CARRIER, WEIGHTS, q1=np.inf)
+    late, quadrature = imbalance.estimate(bits, np.roll(CARRIER, 1), WEIGHTS, q1=np.inf)
+    inverted, _ = imbalance.estimate(bits, -CARRIER, WEIGHTS, q1=np.inf)
     print(f"  right {right * 1e12:.4f} pF, late {late * 1e12:.4f} + j{quadrature * 1e12:.4f} pF, inverted {inverted * 1e12:.4f} pF")
     assert right / 1e-12 == pytest.approx(1.0, abs=0.002)
     assert abs(late) < 0.01e-12 and abs(abs(quadrature) - 1e-12) < 0.01e-12
@@ -82,3 +82,16 @@ def test_garbled_inputs_raise():
         imbalance.estimate(np.where(np.arange(256) == 7, np.nan, bits), CARRIER, WEIGHTS)
     with pytest.raises(ValueError, match=r"\+1 or -1"):
         imbalance.estimate(bits, CARRIER * 0.5, WEIGHTS)
+
+
+def test_finite_first_resonator_q_is_in_the_design_gain():
+    print("\ncase loop model with Q1 = 300, 1024 cycles")
+    first = Resonator(500e3, 300, 500e3, design.RN)
+    second = Resonator(500e3, 400, 500e3, design.RN)
+    dcap = -0.9e-12
+    bits, carrier, _, _ = simulate(first, second, design.R12, np.array(WEIGHTS), Pulses(), dcap, 1024)
+    with_q, _ = imbalance.estimate(bits, carrier, WEIGHTS, q1=300)
+    without_q, _ = imbalance.estimate(bits, carrier, WEIGHTS, q1=np.inf)
+    print(f"  {with_q / dcap:.5f} of the truth with Q1 in the gain, {without_q / dcap:.5f} without")
+    assert with_q / dcap == pytest.approx(1.0, abs=0.0015)
+    assert without_q / dcap == pytest.approx(0.99, abs=0.002)
