@@ -4,18 +4,23 @@
 
 * clock and control buffers
 xick CLKB CLK VDD VSS carrier_inv wn=0.5 wp=1
+xicka CLKA CLKB VDD VSS carrier_inv wn=0.42 wp=0.84
 xitest TESTB TEST VDD VSS carrier_inv wn=0.42 wp=0.42
 
 * Johnson counter on the falling edge of CLK, held while TEST is high
+* The feedback is delayed by several ns, so a master is long closed when its D moves and the
+* count does not depend on how finely the simulator resolves the clock edge.
 xiq2 Q2B Q2 VDD VSS carrier_inv wn=0.42 wp=0.42
+xdelay1 Q1 Q1D VDD VSS carrier_delay
+xdelay2 Q2B Q2BD VDD VSS carrier_delay
 xhold1 H1 TEST Q1 VDD VSS carrier_nand2
-xrun1 R1 TESTB Q2B VDD VSS carrier_nand2
+xrun1 R1 TESTB Q2BD VDD VSS carrier_nand2
 xd1 D1 H1 R1 VDD VSS carrier_nand2
 xhold2 H2 TEST Q2 VDD VSS carrier_nand2
-xrun2 R2 TESTB Q1 VDD VSS carrier_nand2
+xrun2 R2 TESTB Q1D VDD VSS carrier_nand2
 xd2 D2 H2 R2 VDD VSS carrier_nand2
-xff1 D1 CLKB RST_N Q1 VDD VSS carrier_flop
-xff2 D2 CLKB RST_N Q2 VDD VSS carrier_flop
+xff1 D1 CLKA CLKB RST_N Q1 VDD VSS carrier_flop
+xff2 D2 CLKA CLKB RST_N Q2 VDD VSS carrier_flop
 
 * carrier phase output
 xicar1 CARB Q2 VDD VSS carrier_inv wn=0.42 wp=0.42
@@ -81,13 +86,27 @@ xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends carrier_nand3
 
-* edge-triggered flop of six gates, rising edge of CK, cleared by CLR_N
-* Static gates only, so no pass-gate node can race or share charge on a clock edge.
-.subckt carrier_flop D CK CLR_N Q VDD VSS
-xg1 G1 G4 G2 VDD VSS carrier_nand2
-xg2 G2 G1 CLR_N CK VDD VSS carrier_nand3
-xg3 G3 G2 CK G4 VDD VSS carrier_nand3
-xg4 G4 G3 CLR_N D VDD VSS carrier_nand3
-xg5 Q G2 QB VDD VSS carrier_nand2
-xg6 QB Q CLR_N G3 VDD VSS carrier_nand3
+* master-slave flop, master open while CLK is high, slave while it is low, cleared by CLR_N
+* The master's output reaches the slave through a delay, so the slave has closed before it moves.
+.subckt carrier_flop D MEN SEN CLR_N Q VDD VSS
+xmaster D MEN CLR_N M VDD VSS carrier_latch
+xdelay M MD VDD VSS carrier_delay
+xslave MD SEN CLR_N Q VDD VSS carrier_latch
 .ends carrier_flop
+
+* NAND latch, open while EN is high
+* A closed latch holds S and R high through EN alone, so its input can move at any time.
+.subckt carrier_latch D EN CLR_N Q VDD VSS
+xset S D EN CLR_N VDD VSS carrier_nand3
+xreset R S EN VDD VSS carrier_nand2
+xq Q S QB VDD VSS carrier_nand2
+xqb QB R Q CLR_N VDD VSS carrier_nand3
+.ends carrier_latch
+
+* delay of several ns, a starved inverter into two MIM units
+.subckt carrier_delay A Y VDD VSS
+xn X A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channels set the current
+xp X A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc X VSS sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=2 mult=2
+xout Y X VDD VSS carrier_inv wn=0.42 wp=0.84
+.ends carrier_delay

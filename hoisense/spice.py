@@ -11,9 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
 FIRST_EDGE = 250e-9
-# At ngspice's default truncation tolerance a step through a clock edge can be long enough for
-# Newton to land a latch in its other state, which made the carrier divide by two.
-TRANSIENT_OPTIONS = ".options klu trtol=1"
+TRANSIENT_OPTIONS = ".options klu"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
 
