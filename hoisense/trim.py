@@ -1,6 +1,7 @@
 """Resonator pole fits and trim-code search on the whole circuit"""
 
 import dataclasses
+import re
 
 import numpy as np
 
@@ -25,9 +26,9 @@ class Trimmer:
         self.name = name
         self.runs = 0
         self.cache = {}
-        base = spice.Setting(extra=["iinject sns_n sns_p dc 0 ac 1"])
-        text = spice.deck(f"resonator AC", spice.dut(base, vdd, clock=False), [])
-        self.session = spice.Session(text, name)
+        base = spice.Setting(extra=["iinject sns_n sns_p dc 0 ac 1", ".options klu"])
+        body = spice.dut(base, vdd, clock=False)
+        self.session = spice.Session(spice.deck("resonator AC", body + operating_point(body, f"{name}_op"), []), name)
 
     def close(self):
         self.session.close()
@@ -68,6 +69,20 @@ class Trimmer:
 
     def q(self, setting, which):
         return self.fit(setting, which).q
+
+
+def operating_point(body, name):
+    """Nodesets at the operating point of one run, for the runs at other codes.
+
+    From zero the gates, the latches and the OTAs' start-up loops take about 2400 Newton
+    iterations of gmin stepping, and every AC run solves its operating point anew. The
+    nodesets are released before the solution converges, so they change no answer.
+    """
+    log = spice.run(spice.deck("resonator operating point", body, ["op", "print all"]), name)
+    found = re.findall(r"(?m)^([a-z0-9_.]+) = ([-+0-9.eE]+)$", log)
+    if len(found) < 100:
+        raise spice.SimulationError(f"{name} printed {len(found)} node voltages")
+    return [f".nodeset v({node})={value}" for node, value in found]
 
 
 def codes(setting, which, ftrim=None, qtrim=None):
