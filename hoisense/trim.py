@@ -72,7 +72,7 @@ class Trimmer:
 
 
 def operating_point(body, name):
-    """Nodesets at the operating point of one run, for the runs at other codes.
+    """Nodesets at the operating point of one run, for the runs at any codes.
 
     From zero the gates, the latches and the OTAs' start-up loops take about 2400 Newton
     iterations of gmin stepping, and every AC run solves its operating point anew. The
@@ -82,7 +82,9 @@ def operating_point(body, name):
     found = re.findall(r"(?m)^([a-z0-9_.]+) = ([-+0-9.eE]+)$", log)
     if len(found) < 100:
         raise spice.SimulationError(f"{name} printed {len(found)} node voltages")
-    return [f".nodeset v({node})={value}" for node, value in found]
+    # Leave out the nodes that follow the codes: a nodeset at the wrong level puts gmin stepping back
+    code_nodes = re.compile(r"^(ftrim|qtrim)|\.(ftb|qtb)\d$|\.c[fq][np][np]\d$")
+    return [f".nodeset v({node})={value}" for node, value in found if not code_nodes.search(node)]
 
 
 def codes(setting, which, ftrim=None, qtrim=None):
