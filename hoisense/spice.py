@@ -102,11 +102,13 @@ def dut(setting, vdd, clock=True, reset_release=None):
     return lines + list(setting.extra)
 
 
-def deck(title, body, control):
+def deck(title, body, control, top=True):
+    """A deck on the signoff header and cells, with the top level unless the bench holds cells alone."""
     header, netlist, _, _ = signoff_files()
-    return "\n".join(
-        [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/circuits/hoisense.spice"']
-        + body + [".control", *control, ".endc", ".end", ""])
+    includes = [f'.include "{header}"', f'.include "{netlist}"']
+    if top:
+        includes.append(f'.include "{ROOT}/circuits/hoisense.spice"')
+    return "\n".join([f"* {title}", *includes] + body + [".control", *control, ".endc", ".end", ""])
 
 
 def run(text, name):

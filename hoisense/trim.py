@@ -9,6 +9,7 @@ from hoisense import polefit, spice, trimsearch
 
 TARGET = 500e3
 SWEEP = (250e3, 1.1e6, 240)
+TOP_OUTPUTS = ("xdut.outp1", "xdut.outn1", "xdut.outp2", "xdut.outn2")
 
 
 class Trimmer:
@@ -21,14 +22,19 @@ class Trimmer:
     as the ratio of its output to the first's, which is its transfer function times 1/R12.
     """
 
-    def __init__(self, vdd, name="trim"):
+    def __init__(self, vdd, name="trim", body=None, outputs=TOP_OUTPUTS):
+        """body replaces the top level and its bench; it must drive the sense pins and name the code sources alike."""
         self.vdd = vdd
         self.name = name
         self.runs = 0
         self.cache = {}
-        base = spice.Setting(extra=["iinject sns_n sns_p dc 0 ac 1", ".options klu"])
-        body = spice.dut(base, vdd, clock=False)
-        self.session = spice.Session(spice.deck("resonator AC", body + operating_point(body, f"{name}_op"), []), name)
+        self.outputs = outputs
+        top = body is None
+        if top:
+            body = spice.dut(spice.Setting(extra=["iinject sns_n sns_p dc 0 ac 1"]), vdd, clock=False)
+        body = body + [".options klu"]
+        nodesets = operating_point(body, f"{name}_op", top)
+        self.session = spice.Session(spice.deck("resonator AC", body + nodesets, [], top), name)
 
     def close(self):
         self.session.close()
@@ -47,8 +53,8 @@ class Trimmer:
         start, stop, points = SWEEP
         lines += [
             f"ac dec {int(points / np.log10(stop / start))} {start} {stop}",
-            "let first = (v(xdut.outp1) - v(xdut.outn1)) / 2",
-            "let second = (v(xdut.outp2) - v(xdut.outn2)) / (v(xdut.outp1) - v(xdut.outn1))",
+            "let first = (v({0}) - v({1})) / 2".format(*self.outputs),
+            "let second = (v({2}) - v({3})) / (v({0}) - v({1}))".format(*self.outputs),
             f"wrdata {table} real(first) imag(first) real(second) imag(second)",
             "destroy all",
         ]
@@ -71,14 +77,14 @@ class Trimmer:
         return self.fit(setting, which).q
 
 
-def operating_point(body, name):
+def operating_point(body, name, top=True):
     """Nodesets at the operating point of one run, for the runs at any codes.
 
     From zero the gates, the latches and the OTAs' start-up loops take about 2400 Newton
     iterations of gmin stepping, and every AC run solves its operating point anew. The
     nodesets are released before the solution converges, so they change no answer.
     """
-    log = spice.run(spice.deck("resonator operating point", body, ["op", "print all"]), name)
+    log = spice.run(spice.deck("resonator operating point", body, ["op", "print all"], top), name)
     found = re.findall(r"(?m)^([a-z0-9_.]+) = ([-+0-9.eE]+)$", log)
     if len(found) < 100:
         raise spice.SimulationError(f"{name} printed {len(found)} node voltages")
