@@ -21,93 +21,93 @@ xrn2n RNN VGP VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
 xrpp OUTP MP VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
 xrpn OUTN MN VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
 
-* fixed capacitors, units of 37.5 fF
-xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=430 mult=430 $ 16.1 pF, so code 0 reaches fs/4 at ff_hot
-xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=430 mult=430
-xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=880 mult=880 $ 2 Cn plus 20 units sets k0
-xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=880 mult=880
+* fixed capacitors, units of 42.5 fF
+xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=343 mult=343 $ 14.6 pF, leaves 9% of the bank below the ff_hot code and 7% above the ss_cold code
+xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=343 mult=343
+xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=704 mult=704 $ 2 Cn plus 18 units sets k0
+xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=704 mult=704
 
 * frequency bank, binary
 xftinv0 FT0 FTB0 VDD VSS resonator_inverter
-xcfnp0 OUTP CFNP0 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=1 mult=1
+xcfnp0 OUTP CFNP0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=1 mult=1
 xsfnp0 CFNP0 VGN FT0 FTB0 VDD VSS resonator_switch units=1
-xcfnn0 OUTN CFNN0 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=1 mult=1
+xcfnn0 OUTN CFNN0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=1 mult=1
 xsfnn0 CFNN0 VGP FT0 FTB0 VDD VSS resonator_switch units=1
-xcfpp0 MP CFPP0 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=2 mult=2
+xcfpp0 MP CFPP0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
 xsfpp0 CFPP0 VGP FT0 FTB0 VDD VSS resonator_switch units=2
-xcfpn0 MN CFPN0 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=2 mult=2
+xcfpn0 MN CFPN0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
 xsfpn0 CFPN0 VGN FT0 FTB0 VDD VSS resonator_switch units=2
 xftinv1 FT1 FTB1 VDD VSS resonator_inverter
-xcfnp1 OUTP CFNP1 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=2 mult=2
+xcfnp1 OUTP CFNP1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
 xsfnp1 CFNP1 VGN FT1 FTB1 VDD VSS resonator_switch units=2
-xcfnn1 OUTN CFNN1 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=2 mult=2
+xcfnn1 OUTN CFNN1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
 xsfnn1 CFNN1 VGP FT1 FTB1 VDD VSS resonator_switch units=2
-xcfpp1 MP CFPP1 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=4 mult=4
+xcfpp1 MP CFPP1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
 xsfpp1 CFPP1 VGP FT1 FTB1 VDD VSS resonator_switch units=4
-xcfpn1 MN CFPN1 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=4 mult=4
+xcfpn1 MN CFPN1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
 xsfpn1 CFPN1 VGN FT1 FTB1 VDD VSS resonator_switch units=4
 xftinv2 FT2 FTB2 VDD VSS resonator_inverter
-xcfnp2 OUTP CFNP2 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=4 mult=4
+xcfnp2 OUTP CFNP2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
 xsfnp2 CFNP2 VGN FT2 FTB2 VDD VSS resonator_switch units=4
-xcfnn2 OUTN CFNN2 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=4 mult=4
+xcfnn2 OUTN CFNN2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
 xsfnn2 CFNN2 VGP FT2 FTB2 VDD VSS resonator_switch units=4
-xcfpp2 MP CFPP2 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=8 mult=8
+xcfpp2 MP CFPP2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
 xsfpp2 CFPP2 VGP FT2 FTB2 VDD VSS resonator_switch units=8
-xcfpn2 MN CFPN2 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=8 mult=8
+xcfpn2 MN CFPN2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
 xsfpn2 CFPN2 VGN FT2 FTB2 VDD VSS resonator_switch units=8
 xftinv3 FT3 FTB3 VDD VSS resonator_inverter
-xcfnp3 OUTP CFNP3 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=8 mult=8
+xcfnp3 OUTP CFNP3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
 xsfnp3 CFNP3 VGN FT3 FTB3 VDD VSS resonator_switch units=8
-xcfnn3 OUTN CFNN3 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=8 mult=8
+xcfnn3 OUTN CFNN3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
 xsfnn3 CFNN3 VGP FT3 FTB3 VDD VSS resonator_switch units=8
-xcfpp3 MP CFPP3 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=16 mult=16
+xcfpp3 MP CFPP3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
 xsfpp3 CFPP3 VGP FT3 FTB3 VDD VSS resonator_switch units=16
-xcfpn3 MN CFPN3 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=16 mult=16
+xcfpn3 MN CFPN3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
 xsfpn3 CFPN3 VGN FT3 FTB3 VDD VSS resonator_switch units=16
 xftinv4 FT4 FTB4 VDD VSS resonator_inverter
-xcfnp4 OUTP CFNP4 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=16 mult=16
+xcfnp4 OUTP CFNP4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
 xsfnp4 CFNP4 VGN FT4 FTB4 VDD VSS resonator_switch units=16
-xcfnn4 OUTN CFNN4 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=16 mult=16
+xcfnn4 OUTN CFNN4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
 xsfnn4 CFNN4 VGP FT4 FTB4 VDD VSS resonator_switch units=16
-xcfpp4 MP CFPP4 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=32 mult=32
+xcfpp4 MP CFPP4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
 xsfpp4 CFPP4 VGP FT4 FTB4 VDD VSS resonator_switch units=32
-xcfpn4 MN CFPN4 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=32 mult=32
+xcfpn4 MN CFPN4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
 xsfpn4 CFPN4 VGN FT4 FTB4 VDD VSS resonator_switch units=32
 xftinv5 FT5 FTB5 VDD VSS resonator_inverter
-xcfnp5 OUTP CFNP5 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=32 mult=32
+xcfnp5 OUTP CFNP5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
 xsfnp5 CFNP5 VGN FT5 FTB5 VDD VSS resonator_switch units=32
-xcfnn5 OUTN CFNN5 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=32 mult=32
+xcfnn5 OUTN CFNN5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
 xsfnn5 CFNN5 VGP FT5 FTB5 VDD VSS resonator_switch units=32
-xcfpp5 MP CFPP5 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=64 mult=64
+xcfpp5 MP CFPP5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
 xsfpp5 CFPP5 VGP FT5 FTB5 VDD VSS resonator_switch units=64
-xcfpn5 MN CFPN5 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=64 mult=64
+xcfpn5 MN CFPN5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
 xsfpn5 CFPN5 VGN FT5 FTB5 VDD VSS resonator_switch units=64
 xftinv6 FT6 FTB6 VDD VSS resonator_inverter
-xcfnp6 OUTP CFNP6 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=64 mult=64
+xcfnp6 OUTP CFNP6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
 xsfnp6 CFNP6 VGN FT6 FTB6 VDD VSS resonator_switch units=64
-xcfnn6 OUTN CFNN6 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=64 mult=64
+xcfnn6 OUTN CFNN6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
 xsfnn6 CFNN6 VGP FT6 FTB6 VDD VSS resonator_switch units=64
-xcfpp6 MP CFPP6 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=128 mult=128
+xcfpp6 MP CFPP6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
 xsfpp6 CFPP6 VGP FT6 FTB6 VDD VSS resonator_switch units=128
-xcfpn6 MN CFPN6 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=128 mult=128
+xcfpn6 MN CFPN6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
 xsfpn6 CFPN6 VGN FT6 FTB6 VDD VSS resonator_switch units=128
 xftinv7 FT7 FTB7 VDD VSS resonator_inverter
-xcfnp7 OUTP CFNP7 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=128 mult=128
+xcfnp7 OUTP CFNP7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
 xsfnp7 CFNP7 VGN FT7 FTB7 VDD VSS resonator_switch units=128
-xcfnn7 OUTN CFNN7 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=128 mult=128
+xcfnn7 OUTN CFNN7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
 xsfnn7 CFNN7 VGP FT7 FTB7 VDD VSS resonator_switch units=128
-xcfpp7 MP CFPP7 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=256 mult=256
+xcfpp7 MP CFPP7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
 xsfpp7 CFPP7 VGP FT7 FTB7 VDD VSS resonator_switch units=256
-xcfpn7 MN CFPN7 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=256 mult=256
+xcfpn7 MN CFPN7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
 xsfpn7 CFPN7 VGN FT7 FTB7 VDD VSS resonator_switch units=256
 xftinv8 FT8 FTB8 VDD VSS resonator_inverter
-xcfnp8 OUTP CFNP8 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=256 mult=256
+xcfnp8 OUTP CFNP8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
 xsfnp8 CFNP8 VGN FT8 FTB8 VDD VSS resonator_switch units=256
-xcfnn8 OUTN CFNN8 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=256 mult=256
+xcfnn8 OUTN CFNN8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
 xsfnn8 CFNN8 VGP FT8 FTB8 VDD VSS resonator_switch units=256
-xcfpp8 MP CFPP8 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=512 mult=512
+xcfpp8 MP CFPP8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=512 mult=512
 xsfpp8 CFPP8 VGP FT8 FTB8 VDD VSS resonator_switch units=512
-xcfpn8 MN CFPN8 sky130_fd_pr__cap_mim_m3_1 w=4.184 l=4.184 m=512 mult=512
+xcfpn8 MN CFPN8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=512 mult=512
 xsfpn8 CFPN8 VGN FT8 FTB8 VDD VSS resonator_switch units=512
 
 * Q bank, units of 25 fF: each code step adds u = 50 fF to Cp and takes u/2 from Cn
