@@ -95,10 +95,13 @@ xslave MD SEN CLR_N Q VDD VSS carrier_latch
 .ends carrier_flop
 
 * NAND latch, open while EN is high
-* A closed latch holds S and R high through EN alone, so its input can move at any time.
+* A closed latch holds S and R high through EN alone, so its input can move at any time. R is
+* taken from the inverted input, not from S: a three-input S gate switches at a higher EN level
+* than the two-input R gate, so R = NAND(S, EN) dipped low while EN fell and flipped the latch at ff_hot.
 .subckt carrier_latch D EN CLR_N Q VDD VSS
+xinput DB D VDD VSS carrier_inv wn=0.42 wp=0.42
 xset S D EN CLR_N VDD VSS carrier_nand3
-xreset R S EN VDD VSS carrier_nand2
+xreset R DB EN VDD VSS carrier_nand2
 xq Q S QB VDD VSS carrier_nand2
 xqb QB R Q CLR_N VDD VSS carrier_nand3
 .ends carrier_latch

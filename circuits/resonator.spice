@@ -30,136 +30,136 @@ xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=704 mult=704
 * frequency bank, binary
 xftinv0 FT0 FTB0 VDD VSS resonator_inverter
 xcfnp0 OUTP CFNP0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=1 mult=1
-xsfnp0 CFNP0 VGN FT0 FTB0 VDD VSS resonator_switch units=1
+xsfnp0 CFNP0 VGN FTB0 VDD resonator_switch units=1
 xcfnn0 OUTN CFNN0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=1 mult=1
-xsfnn0 CFNN0 VGP FT0 FTB0 VDD VSS resonator_switch units=1
+xsfnn0 CFNN0 VGP FTB0 VDD resonator_switch units=1
 xcfpp0 MP CFPP0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
-xsfpp0 CFPP0 VGP FT0 FTB0 VDD VSS resonator_switch units=2
+xsfpp0 CFPP0 VGP FTB0 VDD resonator_switch units=2
 xcfpn0 MN CFPN0 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
-xsfpn0 CFPN0 VGN FT0 FTB0 VDD VSS resonator_switch units=2
+xsfpn0 CFPN0 VGN FTB0 VDD resonator_switch units=2
 xftinv1 FT1 FTB1 VDD VSS resonator_inverter
 xcfnp1 OUTP CFNP1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
-xsfnp1 CFNP1 VGN FT1 FTB1 VDD VSS resonator_switch units=2
+xsfnp1 CFNP1 VGN FTB1 VDD resonator_switch units=2
 xcfnn1 OUTN CFNN1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=2 mult=2
-xsfnn1 CFNN1 VGP FT1 FTB1 VDD VSS resonator_switch units=2
+xsfnn1 CFNN1 VGP FTB1 VDD resonator_switch units=2
 xcfpp1 MP CFPP1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
-xsfpp1 CFPP1 VGP FT1 FTB1 VDD VSS resonator_switch units=4
+xsfpp1 CFPP1 VGP FTB1 VDD resonator_switch units=4
 xcfpn1 MN CFPN1 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
-xsfpn1 CFPN1 VGN FT1 FTB1 VDD VSS resonator_switch units=4
+xsfpn1 CFPN1 VGN FTB1 VDD resonator_switch units=4
 xftinv2 FT2 FTB2 VDD VSS resonator_inverter
 xcfnp2 OUTP CFNP2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
-xsfnp2 CFNP2 VGN FT2 FTB2 VDD VSS resonator_switch units=4
+xsfnp2 CFNP2 VGN FTB2 VDD resonator_switch units=4
 xcfnn2 OUTN CFNN2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=4 mult=4
-xsfnn2 CFNN2 VGP FT2 FTB2 VDD VSS resonator_switch units=4
+xsfnn2 CFNN2 VGP FTB2 VDD resonator_switch units=4
 xcfpp2 MP CFPP2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
-xsfpp2 CFPP2 VGP FT2 FTB2 VDD VSS resonator_switch units=8
+xsfpp2 CFPP2 VGP FTB2 VDD resonator_switch units=8
 xcfpn2 MN CFPN2 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
-xsfpn2 CFPN2 VGN FT2 FTB2 VDD VSS resonator_switch units=8
+xsfpn2 CFPN2 VGN FTB2 VDD resonator_switch units=8
 xftinv3 FT3 FTB3 VDD VSS resonator_inverter
 xcfnp3 OUTP CFNP3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
-xsfnp3 CFNP3 VGN FT3 FTB3 VDD VSS resonator_switch units=8
+xsfnp3 CFNP3 VGN FTB3 VDD resonator_switch units=8
 xcfnn3 OUTN CFNN3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=8 mult=8
-xsfnn3 CFNN3 VGP FT3 FTB3 VDD VSS resonator_switch units=8
+xsfnn3 CFNN3 VGP FTB3 VDD resonator_switch units=8
 xcfpp3 MP CFPP3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
-xsfpp3 CFPP3 VGP FT3 FTB3 VDD VSS resonator_switch units=16
+xsfpp3 CFPP3 VGP FTB3 VDD resonator_switch units=16
 xcfpn3 MN CFPN3 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
-xsfpn3 CFPN3 VGN FT3 FTB3 VDD VSS resonator_switch units=16
+xsfpn3 CFPN3 VGN FTB3 VDD resonator_switch units=16
 xftinv4 FT4 FTB4 VDD VSS resonator_inverter
 xcfnp4 OUTP CFNP4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
-xsfnp4 CFNP4 VGN FT4 FTB4 VDD VSS resonator_switch units=16
+xsfnp4 CFNP4 VGN FTB4 VDD resonator_switch units=16
 xcfnn4 OUTN CFNN4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=16 mult=16
-xsfnn4 CFNN4 VGP FT4 FTB4 VDD VSS resonator_switch units=16
+xsfnn4 CFNN4 VGP FTB4 VDD resonator_switch units=16
 xcfpp4 MP CFPP4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
-xsfpp4 CFPP4 VGP FT4 FTB4 VDD VSS resonator_switch units=32
+xsfpp4 CFPP4 VGP FTB4 VDD resonator_switch units=32
 xcfpn4 MN CFPN4 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
-xsfpn4 CFPN4 VGN FT4 FTB4 VDD VSS resonator_switch units=32
+xsfpn4 CFPN4 VGN FTB4 VDD resonator_switch units=32
 xftinv5 FT5 FTB5 VDD VSS resonator_inverter
 xcfnp5 OUTP CFNP5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
-xsfnp5 CFNP5 VGN FT5 FTB5 VDD VSS resonator_switch units=32
+xsfnp5 CFNP5 VGN FTB5 VDD resonator_switch units=32
 xcfnn5 OUTN CFNN5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=32 mult=32
-xsfnn5 CFNN5 VGP FT5 FTB5 VDD VSS resonator_switch units=32
+xsfnn5 CFNN5 VGP FTB5 VDD resonator_switch units=32
 xcfpp5 MP CFPP5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
-xsfpp5 CFPP5 VGP FT5 FTB5 VDD VSS resonator_switch units=64
+xsfpp5 CFPP5 VGP FTB5 VDD resonator_switch units=64
 xcfpn5 MN CFPN5 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
-xsfpn5 CFPN5 VGN FT5 FTB5 VDD VSS resonator_switch units=64
+xsfpn5 CFPN5 VGN FTB5 VDD resonator_switch units=64
 xftinv6 FT6 FTB6 VDD VSS resonator_inverter
 xcfnp6 OUTP CFNP6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
-xsfnp6 CFNP6 VGN FT6 FTB6 VDD VSS resonator_switch units=64
+xsfnp6 CFNP6 VGN FTB6 VDD resonator_switch units=64
 xcfnn6 OUTN CFNN6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=64 mult=64
-xsfnn6 CFNN6 VGP FT6 FTB6 VDD VSS resonator_switch units=64
+xsfnn6 CFNN6 VGP FTB6 VDD resonator_switch units=64
 xcfpp6 MP CFPP6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
-xsfpp6 CFPP6 VGP FT6 FTB6 VDD VSS resonator_switch units=128
+xsfpp6 CFPP6 VGP FTB6 VDD resonator_switch units=128
 xcfpn6 MN CFPN6 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
-xsfpn6 CFPN6 VGN FT6 FTB6 VDD VSS resonator_switch units=128
+xsfpn6 CFPN6 VGN FTB6 VDD resonator_switch units=128
 xftinv7 FT7 FTB7 VDD VSS resonator_inverter
 xcfnp7 OUTP CFNP7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
-xsfnp7 CFNP7 VGN FT7 FTB7 VDD VSS resonator_switch units=128
+xsfnp7 CFNP7 VGN FTB7 VDD resonator_switch units=128
 xcfnn7 OUTN CFNN7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=128 mult=128
-xsfnn7 CFNN7 VGP FT7 FTB7 VDD VSS resonator_switch units=128
+xsfnn7 CFNN7 VGP FTB7 VDD resonator_switch units=128
 xcfpp7 MP CFPP7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
-xsfpp7 CFPP7 VGP FT7 FTB7 VDD VSS resonator_switch units=256
+xsfpp7 CFPP7 VGP FTB7 VDD resonator_switch units=256
 xcfpn7 MN CFPN7 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
-xsfpn7 CFPN7 VGN FT7 FTB7 VDD VSS resonator_switch units=256
+xsfpn7 CFPN7 VGN FTB7 VDD resonator_switch units=256
 xftinv8 FT8 FTB8 VDD VSS resonator_inverter
 xcfnp8 OUTP CFNP8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
-xsfnp8 CFNP8 VGN FT8 FTB8 VDD VSS resonator_switch units=256
+xsfnp8 CFNP8 VGN FTB8 VDD resonator_switch units=256
 xcfnn8 OUTN CFNN8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=256 mult=256
-xsfnn8 CFNN8 VGP FT8 FTB8 VDD VSS resonator_switch units=256
+xsfnn8 CFNN8 VGP FTB8 VDD resonator_switch units=256
 xcfpp8 MP CFPP8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=512 mult=512
-xsfpp8 CFPP8 VGP FT8 FTB8 VDD VSS resonator_switch units=512
+xsfpp8 CFPP8 VGP FTB8 VDD resonator_switch units=512
 xcfpn8 MN CFPN8 sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=512 mult=512
-xsfpn8 CFPN8 VGN FT8 FTB8 VDD VSS resonator_switch units=512
+xsfpn8 CFPN8 VGN FTB8 VDD resonator_switch units=512
 
 * Q bank, units of 25 fF: each code step adds u = 50 fF to Cp and takes u/2 from Cn
 xqtinv0 QT0 QTB0 VDD VSS resonator_inverter
 xcqnp0 OUTP CQNP0 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=1 mult=1
-xsqnp0 CQNP0 VGN QTB0 QT0 VDD VSS resonator_switch units=1
+xsqnp0 CQNP0 VGN QT0 VDD resonator_switch units=1
 xcqnn0 OUTN CQNN0 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=1 mult=1
-xsqnn0 CQNN0 VGP QTB0 QT0 VDD VSS resonator_switch units=1
+xsqnn0 CQNN0 VGP QT0 VDD resonator_switch units=1
 xcqpp0 MP CQPP0 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=2 mult=2
-xsqpp0 CQPP0 VGP QT0 QTB0 VDD VSS resonator_switch units=2
+xsqpp0 CQPP0 VGP QTB0 VDD resonator_switch units=2
 xcqpn0 MN CQPN0 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=2 mult=2
-xsqpn0 CQPN0 VGN QT0 QTB0 VDD VSS resonator_switch units=2
+xsqpn0 CQPN0 VGN QTB0 VDD resonator_switch units=2
 xqtinv1 QT1 QTB1 VDD VSS resonator_inverter
 xcqnp1 OUTP CQNP1 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=2 mult=2
-xsqnp1 CQNP1 VGN QTB1 QT1 VDD VSS resonator_switch units=2
+xsqnp1 CQNP1 VGN QT1 VDD resonator_switch units=2
 xcqnn1 OUTN CQNN1 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=2 mult=2
-xsqnn1 CQNN1 VGP QTB1 QT1 VDD VSS resonator_switch units=2
+xsqnn1 CQNN1 VGP QT1 VDD resonator_switch units=2
 xcqpp1 MP CQPP1 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=4 mult=4
-xsqpp1 CQPP1 VGP QT1 QTB1 VDD VSS resonator_switch units=4
+xsqpp1 CQPP1 VGP QTB1 VDD resonator_switch units=4
 xcqpn1 MN CQPN1 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=4 mult=4
-xsqpn1 CQPN1 VGN QT1 QTB1 VDD VSS resonator_switch units=4
+xsqpn1 CQPN1 VGN QTB1 VDD resonator_switch units=4
 xqtinv2 QT2 QTB2 VDD VSS resonator_inverter
 xcqnp2 OUTP CQNP2 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=4 mult=4
-xsqnp2 CQNP2 VGN QTB2 QT2 VDD VSS resonator_switch units=4
+xsqnp2 CQNP2 VGN QT2 VDD resonator_switch units=4
 xcqnn2 OUTN CQNN2 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=4 mult=4
-xsqnn2 CQNN2 VGP QTB2 QT2 VDD VSS resonator_switch units=4
+xsqnn2 CQNN2 VGP QT2 VDD resonator_switch units=4
 xcqpp2 MP CQPP2 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=8 mult=8
-xsqpp2 CQPP2 VGP QT2 QTB2 VDD VSS resonator_switch units=8
+xsqpp2 CQPP2 VGP QTB2 VDD resonator_switch units=8
 xcqpn2 MN CQPN2 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=8 mult=8
-xsqpn2 CQPN2 VGN QT2 QTB2 VDD VSS resonator_switch units=8
+xsqpn2 CQPN2 VGN QTB2 VDD resonator_switch units=8
 xqtinv3 QT3 QTB3 VDD VSS resonator_inverter
 xcqnp3 OUTP CQNP3 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=8 mult=8
-xsqnp3 CQNP3 VGN QTB3 QT3 VDD VSS resonator_switch units=8
+xsqnp3 CQNP3 VGN QT3 VDD resonator_switch units=8
 xcqnn3 OUTN CQNN3 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=8 mult=8
-xsqnn3 CQNN3 VGP QTB3 QT3 VDD VSS resonator_switch units=8
+xsqnn3 CQNN3 VGP QT3 VDD resonator_switch units=8
 xcqpp3 MP CQPP3 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=16 mult=16
-xsqpp3 CQPP3 VGP QT3 QTB3 VDD VSS resonator_switch units=16
+xsqpp3 CQPP3 VGP QTB3 VDD resonator_switch units=16
 xcqpn3 MN CQPN3 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=16 mult=16
-xsqpn3 CQPN3 VGN QT3 QTB3 VDD VSS resonator_switch units=16
+xsqpn3 CQPN3 VGN QTB3 VDD resonator_switch units=16
 xqtinv4 QT4 QTB4 VDD VSS resonator_inverter
 xcqnp4 OUTP CQNP4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=16 mult=16
-xsqnp4 CQNP4 VGN QTB4 QT4 VDD VSS resonator_switch units=16
+xsqnp4 CQNP4 VGN QT4 VDD resonator_switch units=16
 xcqnn4 OUTN CQNN4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=16 mult=16
-xsqnn4 CQNN4 VGP QTB4 QT4 VDD VSS resonator_switch units=16
+xsqnn4 CQNN4 VGP QT4 VDD resonator_switch units=16
 xcqpp4 MP CQPP4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=32 mult=32
-xsqpp4 CQPP4 VGP QT4 QTB4 VDD VSS resonator_switch units=32
+xsqpp4 CQPP4 VGP QTB4 VDD resonator_switch units=32
 xcqpn4 MN CQPN4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=32 mult=32
-xsqpn4 CQPN4 VGN QT4 QTB4 VDD VSS resonator_switch units=32
+xsqpn4 CQPN4 VGN QTB4 VDD resonator_switch units=32
 
 * test-mode amplitude limiter
 xtinv TEST TESTB VDD VSS resonator_inverter
-xslim OUTP LIM TEST TESTB VDD VSS resonator_switch units=4
+xslim OUTP LIM TESTB VDD resonator_switch units=4
 xdlim1 OUTN OUTN LIM LIM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well on its source, so no body effect raises the clamp
 xdlim2 LIM LIM OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -172,10 +172,11 @@ cwmp MP VSS 100f
 cwmn MN VSS 100f
 .ends resonator_core
 
-* Transmission gate, one unit per bank unit
-.subckt resonator_switch A B ON OFF VDD VSS units=1
-xn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units} $ about 5 kOhm, w R C = 5e-4 on 32.6 fF
-xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ keeps the gate on at 0.9 V, slow and cold
+* Bank switch, one unit per bank unit, on while its gate is low
+* A low-threshold PMOS alone conducts at every corner with the plates at 0.9 V, 11 to 18 kOhm
+* a unit, while the NMOS of a transmission gate is off at ss_cold, so it is left out.
+.subckt resonator_switch A B GATE VDD units=1
+xp A GATE B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ w R C = 2e-3 on 42.5 fF at ss_cold
 .ends resonator_switch
 
 * Bank control inverter
