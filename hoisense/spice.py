@@ -11,7 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
 FIRST_EDGE = 250e-9
-TRANSIENT_OPTIONS = ".options klu"
+# The StrongARM regenerates in a few tens of ps. At ngspice's default truncation tolerance a
+# 0.3 ns step through a clock edge let Newton settle it on the wrong side, for inputs up to 85 mV.
+TRANSIENT_OPTIONS = ".options klu trtol=1"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
 
