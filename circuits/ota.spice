@@ -7,16 +7,19 @@
 * bias diode, 10 uA unit at 1.25 uA/um for a 0.13 V saturation voltage
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 mult=1
 
-* tail, 16 units, long for output resistance
-xmt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 mult=16
+* tail, 17 units, long for output resistance
+xmt TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=17 mult=17
 
-* input pair, 80 uA each at gm/Id of about 20 for noise
-xm1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24 mult=24
-xm2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=24 mult=24
+* input pair, 85 uA each in weak inversion (gm/Id of about 23) for noise
+xm1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=24 mult=24
+xm2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=24 mult=24
 
-* first-stage loads, eight times the common-mode diode, low gm/Id for noise
-xm3 XP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
-xm4 XN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+* First-stage loads, 8.5 times the common-mode diode and its resistor. The 0.3 V across
+* the source resistors sets the load noise, and the low threshold keeps CMC near 0.6 V at ss_cold.
+xm3 XP CMC SP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17 mult=17
+xm4 XN CMC SN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17 mult=17
+xrsp3 VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=17 mult=17
+xrsn4 VDD SN VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=17 mult=17
 
 * second stage, 120 uA each, 1.7 mS keeps the output pole above the loop crossing
 xm5 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18
@@ -24,11 +27,11 @@ xm6 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 
 xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 
-* Miller compensation, 3 pF and about 1/gm of the second stage
+* Miller compensation, 3.6 pF for the input pair's 1.9 mS, and about 1/gm of the second stage
 xrzp XP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3
 xrzn XN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xccp OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xccn OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xccp OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+xccn OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
 
 * output common-mode sense, 100 kOhm against the 3 kOhm load
 xrsp SENP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -36,19 +39,21 @@ xrsn SENN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcsp SENP CMS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcsn SENN CMS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* common-mode amplifier with split tails; the degeneration sets the common-mode
-* crossing near 3 MHz, and CMR copies the CMC drain voltage to cancel drain-induced offset
+* Common-mode amplifier with split tails. The degeneration sets the common-mode
+* crossing near 3 MHz, and CMR copies the CMC drain voltage to cancel drain-induced offset.
 xm9 CMC CMS S9 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm10 CMR VCM S10 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmt9 S9 IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt10 S10 IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrdeg S9 S10 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xm12 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm13 CMR CMR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm12 CMC CMC S12 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xm13 CMR CMR S13 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xrs12 VDD S12 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
+xrs13 VDD S13 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
 
 * start-up: DET falls only when the load diode starves, then KICK pulls both first-stage
 * outputs low. In normal operation both legs draw only the 0.13 uA of xmds.
-xmdet DET CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdet DET CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmds DET IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsp KICK DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn KICK IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
