@@ -51,14 +51,15 @@ xm13 CMR CMR S13 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xrs12 VDD S12 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
 xrs13 VDD S13 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
 
-* start-up: DET falls only when the load diode starves, then KICK pulls both first-stage
-* outputs low. In normal operation both legs draw only the 0.13 uA of xmds.
+* Start-up: DET falls only when the load diode starves, then KICK pulls both first-stage
+* outputs low. In normal operation both legs draw only the 0.13 uA of xmds. The kick devices
+* are weak, because a strong kick gave the whole circuit's operating point a false solution.
 xmdet DET CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its leakage at ff_hot stays far below xmds
 xmds DET IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsp KICK DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn KICK IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmkp XP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmkn XN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkp XP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkn XN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cwxp XP VSS 5f
