@@ -28,6 +28,11 @@ def main():
             code = start.ftrim1
             print(f"no frequency code reaches fs/4: {reason}", flush=True)
             error = float("inf")
+        except ValueError as reason:
+            # A bank whose f0 does not fall with the code cannot be trimmed, so the sample fails
+            code = start.ftrim1
+            print(f"frequency search refused the bank: {reason}", flush=True)
+            error = float("inf")
 
         # Read the OTA's gain in the same netlist and draw, at the chosen code
         gain = otagain.measure(trimmer, trim.codes(start, 1, ftrim=code))
