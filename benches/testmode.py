@@ -12,16 +12,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoisense import spice, trim  # noqa: E402
 from hoisense.loop import FS  # noqa: E402
 
-GROW = 100
+GROW = 180
 WINDOW = 512
 OFFSET_CODES = -40
-KICK = 0.04
-Q_STEPS = 6
+KICK_CURRENT = 1.2e-6
+KICK_START = 1e-6
+KICK_WIDTH = 1e-6
+Q_TEST = 31
 FIXED_UNITS = 440
 
-# The oscillation must have grown to the limiter and hold there over the read window
+# The oscillation must have grown from the kick to the limiter and hold there over the read window
+MIN_GROWTH = 1.5
 MIN_SWING = 0.05
-MAX_DROOP = 0.2
+MAX_SWING = 0.25
+MAX_SPREAD = 0.1
 
 COUNTER = """* toggle counter through Icarus
 * One bridge threshold each: between two thresholds an edge passes X, which Icarus counts twice.
@@ -42,10 +46,11 @@ def counter_lines(vdd):
 
 
 def run_test_mode(setting, vdd, name="testmode"):
-    """TEST high from the start with a small kick on the first resonator.
+    """TEST high from the start with a current pulse into the sense pins as the kick.
 
     RST_N holds the counter until the oscillation has had GROW cycles to reach the limiter,
-    then one window is counted. Returns COUNT and the first resonator's output.
+    then one window is counted. Returns COUNT, the first resonator's swing over the window
+    and its swing just after the kick.
     """
     _, _, folder, _ = spice.signoff_files()
     vvp = spice.ROOT / "build" / "rtl" / "toggle_counter.vvp"
@@ -58,12 +63,15 @@ def run_test_mode(setting, vdd, name="testmode"):
     release = spice.FIRST_EDGE + (GROW - 0.5) * spice.PERIOD
     read = release + (WINDOW + 2) * spice.PERIOD
     stop = read + spice.PERIOD
-    # Default truncation tolerance: the carrier is held and the inputs are a slow sine, and a
-    # window of 512 cycles at trtol=1 would be the longest run of the whole sign-off
+    # A current pulse starts the oscillation well below the limiter's level. An initial condition
+    # on the outputs would saturate the OTA and start it near the limiter instead.
     body = spice.dut(setting, vdd, reset_release=release) + counter_lines(vdd) + [".options klu"]
-    body.append(f".ic v(xdut.outp1)={0.9 + KICK / 2} v(xdut.outn1)={0.9 - KICK / 2}")
+    body.append(f"ikick sns_n sns_p pulse(0 {KICK_CURRENT} {KICK_START} 10n 10n {KICK_WIDTH} 1)")
     code = " + ".join(f"{1 << bit}*v(count{bit})" for bit in range(10))
+    # Keep the default truncation tolerance, which the counter's A devices would lower to 1: the
+    # carrier is held in test mode and the inputs are a slow sine.
     control = [
+        "set xtrtol=7",
         "save v(xdut.outp1) v(xdut.outn1) v(dout) v(done) " + " ".join(f"v(count{bit})" for bit in range(10)),
         f"tran 2n {stop} 0 10n",
         f"let code = ({code}) / {vdd}",
@@ -81,7 +89,9 @@ def run_test_mode(setting, vdd, name="testmode"):
         raise SystemExit("DONE did not rise exactly at the end of the window")
     times, (swing,) = spice.read_columns(folder / f"{name}.txt", 1)
     window = (times >= release) & (times <= read)
-    return round(spice.printed(log, "count")), times[window] - release, swing[window]
+    kick_end = KICK_START + KICK_WIDTH
+    after_kick = (times >= kick_end) & (times <= kick_end + 8 * spice.PERIOD)
+    return round(spice.printed(log, "count")), times[window] - release, swing[window], np.max(np.abs(swing[after_kick]))
 
 
 def main():
@@ -96,14 +106,13 @@ def main():
         ftrim = trimmed.ftrim1 - OFFSET_CODES if trimmed.ftrim1 + OFFSET_CODES < 0 else trimmed.ftrim1 + OFFSET_CODES
         normal = trim.codes(trimmed, 1, ftrim=ftrim)
         reference = trimmer.fit(normal, 1)
-        qtest = min(trimmed.qtrim1 + Q_STEPS, 31)
-        oscillating = trim.codes(normal, 1, qtrim=qtest)
+        oscillating = trim.codes(normal, 1, qtrim=Q_TEST)
         print(f"frequency code {ftrim}: AC f0 {reference.f0_hz:.0f} Hz at Q code {trimmed.qtrim1}, "
-              f"Q {trimmer.q(oscillating, 1):.0f} at Q code {qtest}", flush=True)
+              f"Q {trimmer.q(oscillating, 1):.0f} at Q code {Q_TEST}", flush=True)
 
-        # Oscillate resonator 1 a few Q steps past its threshold, with resonator 2 damped
-        setting = spice.Setting(ftrim, qtest, trimmed.ftrim2, 0, test=True)
-        count, times, swing = run_test_mode(setting, vdd)
+        # Run the tester's procedure: QTRIM1 at 31, QTRIM2 at 0
+        setting = spice.Setting(ftrim, Q_TEST, trimmed.ftrim2, 0, test=True)
+        count, times, swing, kicked = run_test_mode(setting, vdd)
         measured = count * FS / 1024
         print(f"COUNT {count}", flush=True)
 
@@ -118,15 +127,18 @@ def main():
     # Judge the swing over the counted window, one carrier period at a time
     periods = np.floor(times / (4 * spice.PERIOD)).astype(int)
     envelope = np.array([np.max(np.abs(swing[periods == index])) for index in np.unique(periods)])
+    print(f"swing after the kick {kicked:.4f} V", flush=True)
     print(f"count = {count}")
     print(f"window_swing_max_v = {envelope.max():.4f}")
     print(f"window_swing_min_v = {envelope.min():.4f}")
     print(f"ac_f0_hz = {reference.f0_hz:.1f}")
     print(f"count_f0_hz = {measured:.1f}")
     print(f"single_count_f0_error_pct = {(single.f0_hz / trim.TARGET - 1) * 100:.4f}")
-    if envelope.min() < MIN_SWING or envelope.min() < (1 - MAX_DROOP) * envelope.max():
-        raise SystemExit(f"the oscillation did not reach and hold the limiter's level over the counted window "
-                         f"(envelope {envelope.min():.3f} to {envelope.max():.3f} V), so COUNT is not a frequency")
+    grown = envelope.min() >= max(MIN_GROWTH * kicked, MIN_SWING) and envelope.max() <= MAX_SWING
+    if not grown or envelope.min() < (1 - MAX_SPREAD) * envelope.max():
+        raise SystemExit(f"the oscillation did not grow to the limiter's level and hold there over the counted window "
+                         f"(envelope {envelope.min():.3f} to {envelope.max():.3f} V after {kicked:.3f} V), "
+                         f"so COUNT is not a frequency")
     print(f"freq_error_pct = {(measured / reference.f0_hz - 1) * 100:.4f}")
 
 

@@ -158,10 +158,7 @@ xcqpn4 MN CQPN4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=32 mult=32
 xsqpn4 CQPN4 VGN QT4 QTB4 VDD VSS resonator_switch units=32
 
 * test-mode amplitude limiter
-xtinv TEST TESTB VDD VSS resonator_inverter
-xslim OUTP LIM TEST TESTB VDD VSS resonator_switch units=4
-xdlim1 OUTN OUTN LIM LIM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well on its source, so no body effect raises the clamp
-xdlim2 LIM LIM OUTN OUTN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlim OUTP OUTN MP MN TEST IB VDD VSS resonator_limiter
 
 * wire loads
 cwvgp VGP VSS 200f
@@ -183,3 +180,25 @@ xp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends resonator_inverter
+
+* Test-mode amplitude limiter
+* Each PMOS joins one output to the opposite side's Rp-Cp midpoint, whose current reaches the
+* opposite virtual ground through Cp, so it damps the resonator with a third of the frequency
+* shift of a conductance across Rn. Its gate sits one replica gate-source voltage below the
+* outputs' common mode, so it conducts only when a terminal swings above that level.
+.subckt resonator_limiter OUTP OUTN MP MN TEST IB VDD VSS
+xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+
+* replica at ten times the limiter's width
+xmr GL GL CM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40
+xrcp OUTP CM VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ 300 kOhm, replica current drops 20 mV
+xrcn OUTN CM VSS sky130_fd_pr__res_high_po w=0.35 l=220
+
+* replica current 0.13 uA from IB, only in test mode
+xms GL TEST SK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk SK IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate to VDD outside test mode
+xmoff GL TEST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends resonator_limiter
