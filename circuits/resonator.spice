@@ -182,15 +182,15 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .ends resonator_inverter
 
 * Test-mode amplitude limiter
-* Each PMOS joins one output to the opposite side's Rp-Cp midpoint, whose current reaches the
-* opposite virtual ground through Cp, so it damps the resonator with a third of the frequency
-* shift of a conductance across Rn. Its gate sits one replica gate-source voltage below the
-* outputs' common mode, so it conducts only when a terminal swings above that level.
+* Each PMOS joins one output to the opposite side's Rp-Cp midpoint. Its current reaches the
+* opposite virtual ground through Cp, which damps the resonator with a third of the frequency
+* shift of a conductance across Rn. The gate sits one replica gate-source voltage below the
+* outputs' common mode, so the current grows exponentially once a terminal rises above it.
 .subckt resonator_limiter OUTP OUTN MP MN TEST IB VDD VSS
-xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ wide to stay in weak inversion at the limit
 xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 
-* replica at ten times the limiter's width
+* replica, 6.7 times the width of one limiter device
 xmr GL GL CM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40
 xrcp OUTP CM VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ 300 kOhm, replica current drops 20 mV
 xrcn OUTN CM VSS sky130_fd_pr__res_high_po w=0.35 l=220
