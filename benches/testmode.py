@@ -19,7 +19,9 @@ KICK_CURRENT = 1.2e-6
 KICK_START = 1e-6
 KICK_WIDTH = 1e-6
 Q_TEST = 31
-FIXED_UNITS = 440
+# The 343 fixed units act as about 370 once the Q bank and the OTA's shift are added, as the
+# f0 spread of the trim at code 256 shows at all three corners
+FIXED_UNITS = 370
 
 # The oscillation must have grown from the kick to the limiter and hold there over the read window
 MIN_GROWTH = 1.5

@@ -66,7 +66,7 @@ The figures of the real-number model (peak SNDR, thermal SNR, model centre frequ
 | CLK | input | 2 MHz sampling clock, 50% duty; the comparator decides on the rising edge |
 | RST_N | input | active-low reset of the carrier divider and the counter |
 | VREF | input | 0.9 V bridge excitation and common-mode reference |
-| IREF | input | 10 uA into the pin; sets the OTA and DAC currents |
+| IREF | input | 10 uA into the pin. It flows into the DAC's unit diode, which sets every DAC current, and the bias block copies it to both OTAs |
 | EXC_P, EXC_N | output | bridge excitation, VREF and VSS in antiphase at fs/4 |
 | SNS_P, SNS_N | input | bridge sense nodes |
 | DOUT | output | one-bit output, valid from a few ns after each CLK rising edge |
@@ -82,9 +82,9 @@ The analog top level is `circuits/hoisense.spice`. The counter is synthesisable 
 
 | Field | Bits | Function |
 |---|---|---|
-| FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 37.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. The LSB is 0.23% of the fixed part. |
+| FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 42.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. The LSB is 0.29% of the fixed part of 343 units. |
 | QTRIM1, QTRIM2 | 5 | Q bank. Each step adds 50 fF to Cp and removes 25 fF from Cn, which lowers the damping with little change of f0. Code 0 is damped at every corner and code 31 oscillates. |
-| TEST | 1 | High: DAC parked, carrier held, limiter on, counter running. |
+| TEST | 1 | High: DAC parked, carrier held, limiter on, counter running. Low: the limiter is disconnected. |
 
 In normal operation each resonator uses the frequency code nearest fs/4 and the highest Q code that is still damped.
 
@@ -92,7 +92,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To trim a resonator in production, raise TEST, hold the other resonator's Q code at 0 and set this one's Q code to 31. The resonator oscillates at its centre frequency, held to a small swing by the limiter, and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Read COUNT after a few windows, once any ring from normal operation has died, and pick the frequency code from it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.1 to 0.16 V per side by the limiter, and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls as 1/(343 + code), one reading predicts the code nearest fs/4, and a second reading at that code confirms it.
 
 ## Tools and commands
 

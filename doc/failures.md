@@ -42,10 +42,49 @@ The operating point of the whole circuit needs about 1100 Newton iterations (gmi
 The estimator's check that CAR is a square wave also looked at the first decisions, taken while the carrier was still in reset. It now checks CAR only over the samples it correlates.
 
 ## Test-mode window longer than the bench's limit
-The whole circuit takes about 3 s of CPU a clock cycle in test mode when eight runs share the machine, so the 100 cycles of growth and the 512-cycle counter window did not finish within the bench's 40-minute limit at any corner. The limit is now 60 minutes. A shorter run is still needed, and the cause is not fixed.
+The whole circuit takes about 3 s of CPU a clock cycle in test mode when eight runs share the machine, so the 100 cycles of growth and the 512-cycle counter window did not finish within the bench's 40-minute limit at any corner. The limit is now 60 minutes. With the bank switches halved and the operating point started from nodesets, a run of 180 growth cycles and one window takes 24 to 27 minutes on a busy machine.
 
 ## Test-mode offset off the bank at ff_hot
 The bench moved FTRIM1 40 codes below the trimmed code, which at ff_hot is 10, so the code went negative and the bench stopped. It now steps to whichever side of the bank has room.
 
 ## Mismatch samples with a second operating point
-In 5 of 40 mismatch samples at ss_cold, either the OTA's open-loop gain fixture settled at about 6 dB, or the resonator's AC centre frequency stopped falling with the frequency code, which stopped the code search. The same OTAs work in the other runs, so a second DC solution of the OTA is suspected. The cause is not found yet, and the row stays open.
+In 5 of 40 mismatch samples at ss_cold, either the OTA's open-loop gain fixture settled at about 6 dB, or the resonator's AC centre frequency stopped falling with the frequency code, which stopped the code search. The cause was the OTA's common-mode loop, which had no headroom at ss_cold (see the next entry).
+
+## OTA common-mode latch at ss_cold
+The standard-threshold common-mode diodes put CMC at 0.35 V, which left the common-mode sense pair in triode. With mismatch the loop could not raise the load current far enough, and the OTA settled with its input pair in triode and its outputs high (seed 18 in the OTA fixture: 1.28 V and -12.6 dB). The loads and diodes are now low-threshold PMOS with 0.3 V source resistors, which puts CMC at 0.63 V at ss_cold and lets the pair steer its whole tail.
+
+## Common-mode offset from a mirror ratio
+A first rework used half-width common-mode tails against the 8/2 unit and lost 11% of their current to the narrow-width effect. Because the common-mode loop is weak by design, this gave a 0.13 V output common-mode error. The tails went back to the tail's own unit, and the diode is built from the loads' unit.
+
+## Dead operating point at ff_hot, 125 C
+The stability run reported a loop gain that never crossed unity because the operating point had both OTAs off. A short low-threshold start-up detector leaked 0.3 uA at no gate drive, more than the 0.13 uA of its pull-down, so DET never fell. The detector is now 1/4 um and leaks 2 nA there.
+
+## False operating points in the trim's AC runs
+With a strong start-up kick ngspice found a false whole-circuit solution (a kick half on, VCM at 0.42 V) or fell back to a transient operating point, and the ss_cold trim saw f0 rise with the code. Smaller kick devices made that run converge, and the trim now starts every operating point from nodesets of one solved point.
+
+## Slow operating point of the whole circuit, cause
+Nodesets on the 112 floating bank plates alone still needed 2395 Newton iterations, so they were not the cause. The OTAs, the carrier and the comparator latch together were: with nodesets on those three the operating point takes 55 iterations. The trim session now solves one operating point, passes its node voltages as nodesets (except the nodes that follow the codes), and uses KLU, so each later operating point takes about 25 iterations and a 20-run trim about 30 s instead of 158 s.
+
+## Carrier divider counted by 2 or 3 outside trtol=1
+The Johnson feedback reached the second flop two NAND delays after the first flop switched, a hold race of about 0.23 ns behind a slow CLKB. Small gates also swing less charge than chgtol, so long steps left latch nodes at mid-rail. The flops are now master-slave NAND latches with delays of several ns from master to slave and in the feedback.
+
+## Carrier latch flipped while closing at ff_hot
+With chgtol at 1e-13 the divider still counted 3 once at ff_hot, on a rising clock edge. In the four-NAND latch the reset gate was NAND(S, EN), and the three-input S gate switches at a higher EN level than the two-input reset gate, so while EN fell, S rose before the reset gate saw EN low and R dipped, flipping a latch that held a one. R is now taken from the inverted input, so S and R no longer depend on each other, and CAR counts exactly four at every corner at the default tolerance and at chgtol 1e-13.
+
+## Comparator decisions at the default truncation tolerance
+With every transient at ngspice's default truncation tolerance, 10 of 48 comparator decisions at tt came out opposite to the sign of an input of up to 85 mV, and the imbalance read 9% off at -0.9 pF. The StrongARM regenerates in a few tens of ps, and a 0.3 ns step through the clock edge let Newton settle it on the wrong side, on the rising edge and in precharge on the falling edge. A tighter chgtol (down to 1e-16) did not help, while trtol 1, 1.5, 2 or 3 and gear integration did. The whole-circuit transients stay at trtol=1, the setting the earlier sign-off runs used.
+
+## Imbalance read low by up to 5% at ff_hot
+Three terms added up. The loop was mapped and the estimator's gain computed for an 8 ns comparator-to-DAC delay, while the comparator, latch and DAC switches take 0.8 to 1.6 ns (1.7% low). The DAC took its reference through a cascoded PMOS mirror in the bias block whose diode-side cascode left saturation at ff_hot, which made the DAC 1.2% strong. The finite Q of the first resonator costs 3/Q1. The delay is now 1.1 ns in the loop mapping and the gain, the DAC's unit diode takes IREF itself and the bias block copies it, and the gain carries the first resonator's design Q of 400.
+
+## Test-mode limiter across the OTA outputs
+Diodes across the outputs only lowered the OTA's gain, which adds negative damping, so the swing grew until the 120 uA output sinks clipped and the clipping set the frequency. Replica-biased PMOS from each output to the opposite Rp-Cp midpoint now add damping through Cp while the OTA stays linear, at 0.11 to 0.16 V per side.
+
+## Test-mode kick by initial condition
+An initial condition on the outputs broke the OTA's loop at the operating point and saturated it, so the oscillation started near the limiter's level and the growth check proved nothing. A 1.2 uA, 1 us current pulse into the sense pins now starts it at 0.04 to 0.06 V.
+
+## Test-mode count with xtrtol=7
+With the XSPICE truncation tolerance at 7 the counter read 271 for 273 toggles at tt and 165 for 237 at ff_hot, the same wrong comparator decisions as above. The test-mode bench keeps trtol=1, as ngspice sets it whenever XSPICE devices are present.
+
+## Limiter resistors upset the trim's operating point
+The limiter's 300 kOhm common-mode resistors join both outputs. With TEST low they let the AC operating point at ss_cold, code 8, settle in a stuck state of the OTA, and the largest bank step read 272%. A PMOS switch driven by TESTB now opens each resistor outside test mode.
