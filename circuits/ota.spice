@@ -27,9 +27,11 @@ xm6 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 
 xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 
-* Miller compensation, 3.6 pF for the input pair's 1.9 mS, and about 1/gm of the second stage
-xrzp XP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xrzn XN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3
+* Miller compensation, 3.6 pF for the input pair's 1.9 mS
+* The zero resistor is 1.4 kOhm, about 2.4/gm of the second stage, so the zero sits in the left half
+* plane: at 950 Ohm the second resonator's margin fell to 54.7 degrees at ss_cold, 125 C, code 511.
+xrzp XP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
+xrzn XN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=4.5
 xccp OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
 xccn OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
 
