@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff convert weights pending clean
+.PHONY: all check test signoff layout convert weights pending clean
 all: rtl
 
 include rtl/build.mk
@@ -14,6 +14,13 @@ weights:
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# Drawn resonator, built from its Magic script
+layout: build/resonator.gds
+
+build/resonator.gds: layout/resonator.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/resonator_layout.log
 
 signoff: rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -18,8 +18,8 @@ xm2 XN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32
 * the source resistors sets the load noise, and the low threshold keeps CMC near 0.6 V at ss_cold.
 xm3 XP CMC SP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17 mult=17
 xm4 XN CMC SN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17 mult=17
-xrsp3 VDD SP VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=17 mult=17
-xrsn4 VDD SN VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=17 mult=17
+xrsp3 VDD SP VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=58 m=17 mult=17
+xrsn4 VDD SN VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=58 m=17 mult=17
 
 * second stage, 120 uA each, 1.7 mS keeps the output pole above the loop crossing
 xm5 OUTP XP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=18 mult=18
@@ -27,15 +27,17 @@ xm6 OUTN XN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 
 xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
 
-* Miller compensation, 3.6 pF for the input pair's 1.9 mS, and about 1/gm of the second stage
-xrzp XP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xrzn XN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3
-xccp OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
-xccn OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+* Miller compensation, 3.6 pF for the input pair's 1.9 mS, and about 1/gm of the second stage.
+* The capacitor is two 30 um units because the kit's generator stops at 30 um; they hold the
+* capacitance of one 42.5 um plate.
+xrzp XP ZP VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=3
+xrzn XN ZN VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=3
+xccp OUTP ZP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+xccn OUTN ZN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 
 * output common-mode sense, 100 kOhm against the 3 kOhm load
-xrsp SENP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrsn SENN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrsp SENP CMS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
+xrsn SENN CMS VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=100
 xcsp SENP CMS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcsn SENN CMS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -45,9 +47,12 @@ xm9 CMC CMS S9 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 xm10 CMR VCM S10 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmt9 S9 IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt10 S10 IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrdeg S9 S10 VSS sky130_fd_pr__res_high_po w=0.35 l=110
+xrdeg S9 S10 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=110
 xm12 CMC CMC S12 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xm13 CMR CMR S13 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+* The diode resistors stay on the generic model, which has the same value and is drawn and
+* compared as the 0.35 um one. With the fixed-width model on both the loads and the diodes,
+* ngspice's operating point lands in the stuck state (XP and XN low, outputs at VDD).
 xrs12 VDD S12 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
 xrs13 VDD S13 VSS sky130_fd_pr__res_high_po w=0.35 l=58 m=2 mult=2
 
@@ -61,10 +66,4 @@ xmsn KICK IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 xmkp XP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmkn XN KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cwxp XP VSS 5f
-cwxn XN VSS 5f
-cwop OUTP VSS 10f
-cwon OUTN VSS 10f
-cwcmc CMC VSS 5f
 .ends ota

@@ -11,15 +11,15 @@ xcore VGP VGN OUTP OUTN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT
 * amplifier
 xota VGP VGN OAP OAN OUTP OUTN VCM IB VDD VSS ota
 
-* negative feedback, Rn = 2 units of 6.35 kOhm
-xrn1p OUTP RNP VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1 $ 6.35 kOhm unit, w=1 for matching
-xrn2p RNP VGN VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
-xrn1n OUTN RNN VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
-xrn2n RNN VGP VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
+* negative feedback, Rn = 2 units of 6.35 kOhm, each on the 0.69 um model
+xrn1p OUTP RNP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1 $ 6.35 kOhm unit
+xrn2p RNP VGN VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
+xrn1n OUTN RNN VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
+xrn2n RNN VGP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 
 * positive feedback, Rp = 1 unit so Rp/Rn is exactly 1/2
-xrpp OUTP MP VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
-xrpn OUTN MN VSS sky130_fd_pr__res_high_po w=1 l=18.37 mult=1
+xrpp OUTP MP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
+xrpn OUTN MN VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 
 * fixed capacitors, units of 42.5 fF
 xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=343 mult=343 $ 14.6 pF, leaves 9% of the bank below the ff_hot code and 7% above the ss_cold code
@@ -160,20 +160,14 @@ xsqpn4 CQPN4 VGN QTB4 VDD resonator_switch units=32
 * test-mode amplitude limiter
 xlim OUTP OUTN MP MN TEST IB VDD VSS resonator_limiter
 
-* wire loads
-cwvgp VGP VSS 200f
-cwvgn VGN VSS 200f
-cwoutp OUTP VSS 100f
-cwoutn OUTN VSS 100f
-cwmp MP VSS 100f
-cwmn MN VSS 100f
 .ends resonator_core
 
 * Bank switch, one unit per bank unit, on while its gate is low
 * A low-threshold PMOS alone conducts at every corner with the plates at 0.9 V, 11 to 18 kOhm
 * a unit, while the NMOS of a transmission gate is off at ss_cold, so it is left out.
+* A group is one finger up to 32 units and 32 um fingers above that, as it is drawn.
 .subckt resonator_switch A B GATE VDD units=1
-xp A GATE B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={units} mult={units} $ w R C = 2e-3 on 42.5 fF at ss_cold
+xp A GATE B VDD sky130_fd_pr__pfet_01v8_lvt w={units/ceil(units/32)} l=0.35 ad={0.29*units/ceil(units/32)} as={0.29*units/ceil(units/32)} pd={2*units/ceil(units/32)+0.58} ps={2*units/ceil(units/32)+0.58} m={ceil(units/32)} mult={ceil(units/32)} $ w R C = 2e-3 on 42.5 fF at ss_cold
 .ends resonator_switch
 
 * Bank control inverter
@@ -193,8 +187,8 @@ xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 
 * replica, 6.7 times the width of one limiter device
 xmr GL GL CM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40
-xrcp OUTP CP VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ 300 kOhm, replica current drops 20 mV
-xrcn OUTN CN VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xrcp OUTP CP VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220 $ 300 kOhm, replica current drops 20 mV
+xrcn OUTN CN VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
 
 * Open the common-mode resistors outside test mode. Joined to the outputs while TEST was low,
 * they let the trim's operating point at ss_cold settle in a stuck state of the OTA.
