@@ -259,9 +259,9 @@ proc inverter {name a y} {
     mos ${name}p pfet_01v8 1 0.15 1 [list $y VDD] [list $a] VDD
 }
 
-# OTA; the input pair and the output sinks are interdigitated ABBA on shared sources
+# OTA, with the input pair and the output sinks interleaved ABBA on shared sources
 mos ota_b nfet_01v8 8 2 1 {IB VSS} {IB} VSS
-mos ota_t nfet_01v8 8 2 17 {TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS} [lrepeat 17 IB] VSS
+mos ota_t nfet_01v8 8 2 17 [lrepeat 9 TAIL VSS] [lrepeat 17 IB] VSS
 mos ota_pair nfet_01v8_lvt 16 0.5 50 \
     {TAIL TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN \
     TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL \
@@ -269,15 +269,15 @@ mos ota_pair nfet_01v8_lvt 16 0.5 50 \
     {TAIL VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN \
     VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN \
     VGN VGP VGP TAIL} VSS VGN
-mos ota_3 pfet_01v8_lvt 4 0.5 17 {XP SP XP SP XP SP XP SP XP SP XP SP XP SP XP SP XP SP} [lrepeat 17 CMC] VDD
-mos ota_4 pfet_01v8_lvt 4 0.5 17 {XN SN XN SN XN SN XN SN XN SN XN SN XN SN XN SN XN SN} [lrepeat 17 CMC] VDD
+mos ota_3 pfet_01v8_lvt 4 0.5 17 [lrepeat 9 XP SP] [lrepeat 17 CMC] VDD
+mos ota_4 pfet_01v8_lvt 4 0.5 17 [lrepeat 9 XN SN] [lrepeat 17 CMC] VDD
 for {set i 0} {$i < 17} {incr i} {
     res ota_rsp3_$i 0p35 58 VDD SP
     res ota_rsn4_$i 0p35 58 VDD SN
 }
-mos ota_5 pfet_01v8 5 0.25 18 {OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP VDD OUTP} [lrepeat 18 XP] VDD
-mos ota_6 pfet_01v8 5 0.25 18 {OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN VDD OUTN} [lrepeat 18 XN] VDD
-mos ota_78 nfet_01v8 8 2 24 {OUTP VSS OUTN VSS OUTP VSS OUTN VSS OUTP VSS OUTN VSS OUTP VSS OUTN VSS OUTP VSS OUTN VSS OUTP VSS OUTN VSS OUTP} [lrepeat 24 IB] VSS
+mos ota_5 pfet_01v8 5 0.25 18 [concat [lrepeat 9 OUTP VDD] OUTP] [lrepeat 18 XP] VDD
+mos ota_6 pfet_01v8 5 0.25 18 [concat [lrepeat 9 OUTN VDD] OUTN] [lrepeat 18 XN] VDD
+mos ota_78 nfet_01v8 8 2 24 [lrange [lrepeat 7 OUTP VSS OUTN VSS] 0 24] [lrepeat 24 IB] VSS
 mos ota_9 nfet_01v8_lvt 16 2 1 {CMC S9} {CMS} VSS
 mos ota_10 nfet_01v8_lvt 16 2 1 {CMR S10} {VCM} VSS
 mos ota_t9 nfet_01v8 8 2 1 {S9 VSS} {IB} VSS
@@ -354,10 +354,9 @@ for {set k 0} {$k < 5} {incr k} { inverter qtinv$k QT$k QTB$k }
 
 # Test-mode limiter
 inverter tinv TEST TESTB
-mos lim_p pfet_01v8_lvt 10 1 6 {OUTP MN OUTP MN OUTP MN OUTP} [lrepeat 6 LGL] VDD
-mos lim_n pfet_01v8_lvt 10 1 6 {OUTN MP OUTN MP OUTN MP OUTN} [lrepeat 6 LGL] VDD
-mos lim_r pfet_01v8_lvt 10 1 40 {LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL \
-    LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL LCM LGL} [lrepeat 40 LGL] VDD
+mos lim_p pfet_01v8_lvt 10 1 6 [concat [lrepeat 3 OUTP MN] OUTP] [lrepeat 6 LGL] VDD
+mos lim_n pfet_01v8_lvt 10 1 6 [concat [lrepeat 3 OUTN MP] OUTN] [lrepeat 6 LGL] VDD
+mos lim_r pfet_01v8_lvt 10 1 40 [concat [lrepeat 20 LGL LCM] LGL] [lrepeat 40 LGL] VDD
 res lim_rcp 0p35 220 OUTP LCP
 res lim_rcn 0p35 220 OUTN LCN
 mos lim_scp pfet_01v8_lvt 1 0.35 1 {LCP LCM} {TESTB} VDD
