@@ -69,7 +69,7 @@ def main():
     trimmer = trim.Trimmer(vdd, body=bench(vdd), outputs=("outp1", "outn1", "outp2", "outn2"))
     try:
         setting = trim.trim_both(trimmer, log=lambda line: print(line, flush=True))
-        first = trimmer.fit(setting, 1)
+        first = trimmer.fit(trim.view(setting, 1), 1)
         second = trimmer.fit(setting, 2)
     finally:
         trimmer.close()

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoisense import spice, trim  # noqa: E402
 from hoisense.loop import FS  # noqa: E402
 
-GROW = 180
+GROW = 320
 WINDOW = 512
 OFFSET_CODES = -40
 KICK_CURRENT = 1.2e-6
@@ -106,10 +106,10 @@ def main():
         # Step away from fs/4 on the side of the bank that has room
         ftrim = trimmed.ftrim1 - OFFSET_CODES if trimmed.ftrim1 + OFFSET_CODES < 0 else trimmed.ftrim1 + OFFSET_CODES
         normal = trim.codes(trimmed, 1, ftrim=ftrim)
-        reference = trimmer.fit(normal, 1)
+        reference = trimmer.fit(trim.view(normal, 1), 1)
         oscillating = trim.codes(normal, 1, qtrim=Q_TEST)
         print(f"frequency code {ftrim}: AC f0 {reference.f0_hz:.0f} Hz at Q code {trimmed.qtrim1}, "
-              f"Q {trimmer.q(oscillating, 1):.0f} at Q code {Q_TEST}", flush=True)
+              f"Q {trimmer.q(trim.view(oscillating, 1), 1):.0f} at Q code {Q_TEST}", flush=True)
 
         # Run the tester's procedure: QTRIM1 at 31, QTRIM2 at 0
         setting = spice.Setting(ftrim, Q_TEST, trimmed.ftrim2, 0, test=True)
@@ -120,7 +120,7 @@ def main():
         # Choose a code from this one count by the bank's law, f proportional to 1/(fixed + code)
         predicted = round((FIXED_UNITS + ftrim) * measured / trim.TARGET - FIXED_UNITS)
         predicted = min(max(predicted, 0), 511)
-        single = trimmer.fit(trim.codes(trimmed, 1, ftrim=predicted), 1)
+        single = trimmer.fit(trim.view(trim.codes(trimmed, 1, ftrim=predicted), 1), 1)
         print(f"single count picks code {predicted}, AC f0 there {single.f0_hz:.0f} Hz", flush=True)
     finally:
         trimmer.close()

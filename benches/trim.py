@@ -20,22 +20,23 @@ def main():
     trimmer = trim.Trimmer(vdd)
     try:
         setting = trim.trim_both(trimmer, log=lambda line: print(line, flush=True))
-        first = trimmer.fit(setting, 1)
+        first = trimmer.fit(trim.view(setting, 1), 1)
         second = trimmer.fit(setting, 2)
+        reading = trim.view(setting, 1)
 
         # Q at both ends of the Q bank
-        q_low = trimmer.q(trim.codes(setting, 1, qtrim=0), 1)
-        q_high = trimmer.q(trim.codes(setting, 1, qtrim=31), 1)
+        q_low = trimmer.q(trim.codes(reading, 1, qtrim=0), 1)
+        q_high = trimmer.q(trim.codes(reading, 1, qtrim=31), 1)
 
         # Spread before trim, at the middle code
-        untrimmed = trimmer.f0(trim.codes(setting, 1, ftrim=256), 1)
+        untrimmed = trimmer.f0(trim.codes(reading, 1, ftrim=256), 1)
 
         # Steps at the carries and around the chosen code
         pairs = CARRIES + [(setting.ftrim1 - 1, setting.ftrim1), (setting.ftrim1, setting.ftrim1 + 1)]
         steps = []
         for low, high in pairs:
             if 0 <= low and high < 512:
-                freqs = [trimmer.f0(trim.codes(setting, 1, ftrim=code), 1) for code in (low, high)]
+                freqs = [trimmer.f0(trim.codes(reading, 1, ftrim=code), 1) for code in (low, high)]
                 steps.append(trimsearch.step_max_pct(freqs))
                 print(f"codes {low} to {high}: {freqs[0]:.0f} to {freqs[1]:.0f} Hz, step {steps[-1]:.3f}%", flush=True)
     finally:

@@ -129,24 +129,35 @@ def trim_resonator(trimmer, setting, which, log=print):
     return final
 
 
+def view(setting, which):
+    """The setting a resonator's own fit is read at.
+
+    The first resonator is read with the second at Q code 0. Near its own high Q the second
+    resonator's virtual ground moves at f0, so the first one's output holds both resonances
+    and a two-pole fit of it fails.
+    """
+    return codes(setting, 2, qtrim=0) if which == 1 else setting
+
+
 def trim_both(trimmer, setting=None, log=print):
-    """Both resonators, then the first's frequency code once more with the second at its codes."""
+    """Both resonators, then the first's frequency code once more with the second at its frequency code."""
     setting = setting or spice.Setting()
     setting = trim_resonator(trimmer, setting, 1, log)
     setting = trim_resonator(trimmer, setting, 2, log)
-    setting = nearest_neighbour(trimmer, setting, 1)
-    log(f"resonator 1: frequency code {setting.ftrim1} with the second resonator trimmed")
+    ftrim1 = nearest_neighbour(trimmer, view(setting, 1), 1).ftrim1
+    setting = codes(setting, 1, ftrim=ftrim1)
+    log(f"resonator 1: frequency code {ftrim1} with the second resonator at its frequency code")
 
     # The highest damped code sits a hair from oscillation, so step down where the other codes tipped it
     for which in (1, 2):
         for _ in range(3):
-            if trimmer.q(setting, which) > 0:
+            if trimmer.q(view(setting, which), which) > 0:
                 break
             qtrim = getattr(setting, f"qtrim{which}") - 1
             if qtrim < 0:
                 break
             setting = codes(setting, which, qtrim=qtrim)
             log(f"resonator {which}: Q code down to {qtrim}")
-        if trimmer.q(setting, which) <= 0:
+        if trimmer.q(view(setting, which), which) <= 0:
             raise trimsearch.TrimRangeError(f"resonator {which} oscillates at its final codes")
     return setting
