@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff layout convert weights pending clean
+.PHONY: all check test signoff layout picture convert weights pending clean
 all: rtl
 
 include rtl/build.mk
@@ -21,6 +21,10 @@ layout: build/resonator.gds
 build/resonator.gds: layout/resonator.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/resonator_layout.log
+
+# Layout picture for the documents, from the built GDS
+picture: build/resonator.gds
+	$(PYTHON_EXE) scripts/layout_picture.py $< doc/resonator_layout.png
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -68,10 +68,7 @@ def main():
     print(f"error_pct_fs = {abs(error):.4f}")
     print(f"swing1_v = {swing1:.4f}")
     print(f"swing2_v = {swing2:.4f}")
-    print(f"ftrim1_code = {setting.ftrim1}")
-    print(f"qtrim1_code = {setting.qtrim1}")
-    print(f"ftrim2_code = {setting.ftrim2}")
-    print(f"qtrim2_code = {setting.qtrim2}")
+    trim.print_codes(setting)
 
 
 if __name__ == "__main__":

@@ -76,10 +76,7 @@ def main():
     print(f"f0_error_pct = {(first.f0_hz / trim.TARGET - 1) * 100:.4f}")
     print(f"f2_minus_f1_pct = {(second.f0_hz / first.f0_hz - 1) * 100:.4f}")
     print(f"q1_trimmed = {first.q:.1f}")
-    print(f"ftrim1_code = {setting.ftrim1}")
-    print(f"qtrim1_code = {setting.qtrim1}")
-    print(f"ftrim2_code = {setting.ftrim2}")
-    print(f"qtrim2_code = {setting.qtrim2}")
+    trim.print_codes(setting)
 
 
 if __name__ == "__main__":

@@ -143,10 +143,7 @@ def main():
         print(f"pm_{key}_deg = {value.phase_margin_deg:.2f}")
         print(f"crossing_{key}_hz = {value.crossing_hz:.4g}")
         print(f"worst {key} margin with codes {label}", flush=True)
-    print(f"ftrim1_code = {chosen.ftrim1}")
-    print(f"qtrim1_code = {chosen.qtrim1}")
-    print(f"ftrim2_code = {chosen.ftrim2}")
-    print(f"qtrim2_code = {chosen.qtrim2}")
+    trim.print_codes(chosen)
 
 
 if __name__ == "__main__":

@@ -52,10 +52,7 @@ def main():
     print(f"q2_trimmed = {second.q:.1f}")
     print(f"q1_code0 = {q_low:.1f}")
     print(f"q1_code31 = {q_high:.1f}")
-    print(f"ftrim1_code = {setting.ftrim1}")
-    print(f"qtrim1_code = {setting.qtrim1}")
-    print(f"ftrim2_code = {setting.ftrim2}")
-    print(f"qtrim2_code = {setting.qtrim2}")
+    trim.print_codes(setting)
 
 
 if __name__ == "__main__":

@@ -129,6 +129,12 @@ def trim_resonator(trimmer, setting, which, log=print):
     return final
 
 
+def print_codes(setting):
+    """The four trim codes as bench figures."""
+    for name in ("ftrim1", "qtrim1", "ftrim2", "qtrim2"):
+        print(f"{name}_code = {getattr(setting, name)}")
+
+
 def view(setting, which):
     """The setting a resonator's own fit is read at.
 
