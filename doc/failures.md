@@ -88,3 +88,21 @@ With the XSPICE truncation tolerance at 7 the counter read 271 for 273 toggles a
 
 ## Limiter resistors upset the trim's operating point
 The limiter's 300 kOhm common-mode resistors join both outputs. With TEST low they let the AC operating point at ss_cold, code 8, settle in a stuck state of the OTA, and the largest bank step read 272%. A PMOS switch driven by TESTB now opens each resistor outside test mode.
+
+## Drawn midpoint load damped the resonator
+On the first extraction the Q trim stopped at code 31 with Q 89. The routing, and the bottom plates of Cp bank groups that are off, loaded the Rp-Cp midpoints (MP to VSS 405 fF, a Cp bank group to VSS 430 fF, MP to VGN 146 fF), which added about 1 pF of damping that the schematic never had. The switches now sit beside their bank groups and each midpoint track lies between its own virtual ground and a static code line. The extracted cell still needs Q codes 30 and 31, so the damping is only reduced, and it stays listed in `signoff/pending`.
+
+## Flipped MIM plates made Q worse
+Moving the bottom plates onto the outputs and midpoints dropped Q to 26, and then to 48, because capacitance from a midpoint to ground adds damping and extra output load hurts as well. The bottom plates stay on the virtual grounds and the bank switch nodes.
+
+## Single-unit MIM cells have no metal4 straps
+The first LVS missed three top plates on OUTP and OUTN, because their exits started at strap ends that do not exist when an array is one unit high. Single units now start their exits on the top plate and the bottom pickup.
+
+## Narrow-device wiring 0.1 um off
+Without a bottom gate contact the generator centres a narrow device between its ring and the top contact, not on the diffusion, which caused metal1 and metal2 spacing errors. The script now takes the diffusion centre from the ring. Unused bottom gate pads at l 0.15 and 0.35 also failed metal1 minimum area, so bottom contacts are drawn only where they are used.
+
+## Extracted cell six times slower than the schematic
+The 5352 MIM unit instances (about 40% of the time) and about 2000 coupling capacitors from the channel crossings dominate the extracted cell's transient cost, not the MOSFET fingers. Large units for the fixed Cn and Cp, or a more compact placement with fewer crossings, are the ways out. The whole-circuit benches keep the schematic until then.
+
+## Fixed-width model on the OTA's diode resistors
+With the `res_high_po_0p35` model on both the first-stage load resistors and the common-mode diode resistors, ngspice's operating point of the trim landed in a state with XP and XN near 0 V and the outputs at VDD, and the trim failed at tt. The two models give the same resistance at the same length, so the diode resistors xrs12 and xrs13 stay on the generic model, which LVS accepts for the drawn `_0p35` units. Why the solver reached that state is not found yet.
