@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. A second reading of the plan and the specification added the cases DR12 to DR14. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run in this project that covers it, with its present result. Results name the bench and corner of the run that gave them, and all transistor figures are from the schematic.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. A second reading of the plan and the specification added the cases DR12 to DR14. A review of the first converter's netlists and sign-off run, and of the plan for the drawn resonator, added DR15 to DR28. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run in this project that covers it, with its present result. Results name the bench and corner of the run that gave them, and all transistor figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,73 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - major
      - The SNDR row must run with both resonators offset by their measured test-mode error plus the remaining count error.
      - ``model`` bench. Not built yet, listed in ``signoff/pending`` with this rule.
+   * - DR15
+     - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
+     - blocker
+     - Low-threshold first-stage loads and common-mode diodes with 0.3 V source resistors put CMC at 0.63 V at ss_cold. A long start-up detector and a weak kick keep one operating point at ff_hot and ss_cold.
+     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched.
+   * - DR16
+     - Multiplied MOSFETs had ``m`` without ``mult``, so the kit drew one mismatch value with one finger's sigma.
+     - major
+     - Every multiplied device has ``mult`` equal to ``m``.
+     - ``mismatch`` at ss_cold, the same run as DR15.
+   * - DR17
+     - The imbalance gain error grew from 1.6% (ss_cold) to 5.1% (ff_hot), from an 8 ns delay assumed against 0.8 to 1.6 ns measured, a DAC running 1.2% strong at ff_hot through the bias block's PMOS mirror, and the first resonator's finite Q.
+     - major
+     - Loop mapping and design gain at the measured 1.1 ns, the DAC's unit diode on IREF itself, and the design Q of 400 in the design gain.
+     - ``imbalance`` at both points and three corners: at most 0.07% FS at tt, and 0.53 and 1.07% FS at ss_cold, 0.60 and 1.31% FS at ff_hot (+0.45 and -0.9 pF) in the same run, within half of each limit.
+   * - DR18
+     - The test-mode limiter across the OTA outputs lowered the OTA's gain, added negative damping and let the OTA clip, which set the frequency.
+     - major
+     - Replica-biased PMOS from each output to the opposite Rp-Cp midpoint add damping through Cp. Its resistors open while TEST is low. The bench runs the tester's procedure (Q code 31, the other resonator at 0, FTRIM1 40 codes off) from a current kick and refuses COUNT unless the swing grows and holds.
+     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3%.
+   * - DR19
+     - The stability bench held FTRIM 256 and QTRIM 12, while the chosen codes reach both ends of the bank.
+     - major
+     - Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature.
+     - ``stability`` at three corners and three temperatures: worst 64.9 degrees (resonator 2, ss_cold, 125 C, frequency code 511) in the same run. The first run at both bank ends read 54.7 degrees there, and the OTA's zero resistor went from 950 Ohm to 1.4 kOhm.
+   * - DR20
+     - The chosen frequency codes 10 (ff_hot) and 492 (ss_cold) left about 2% of the range, and drawn wiring only adds capacitance.
+     - major
+     - A 42.5 fF unit over a fixed part of 343 units. Coupling from an output to its own virtual ground stays damped at Q code 0 up to about 1 pF at ff_hot.
+     - ``trim`` at three corners: chosen codes 472 (ss_cold), 219 (tt) and 45 (ff_hot) on the schematic in the same run, which leaves 39 and 45 codes free at the ends. Coupling from an output to its own virtual ground keeps code 0 damped up to about 1 pF at ff_hot, by hand from Q at code 0 (25). On the extracted cell the codes are 404, 174 and 11, so the bottom margin at ff_hot is missed (``signoff/pending``).
+   * - DR21
+     - The OTA's input noise was 6.9 nV/rtHz at 500 kHz against 5.
+     - minor
+     - A 384 um low-threshold pair at 84 uA each, and degenerated loads.
+     - ``.noise`` of the OTA with 3 kOhm and 10 pF per side at tt, an estimate: 4.86 nV/rtHz. No committed bench runs it yet; the model's ``thermal_snr_db`` will.
+   * - DR22
+     - The carrier divider counted by 2 or 3 at trtol above 1 or chgtol 1e-13, and every transient paid for trtol=1.
+     - major
+     - Master-slave NAND-latch flops with delayed transfers, and a latch whose reset gate takes the inverted input. The comparator still needs trtol=1 (DR24).
+     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot.
+   * - DR23
+     - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
+     - major
+     - Bank switches as one PMOS each, trim operating points from nodesets, and a test-mode run in under half its limit.
+     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40.
+   * - DR24
+     - At the default truncation tolerance 10 of 48 comparator decisions went against inputs of up to 85 mV, because a 0.3 ns step crossed the StrongARM's regeneration.
+     - major
+     - Whole-circuit transients stay at trtol=1.
+     - 48-cycle run at tt: no wrong decision at trtol 1, 10 at the default tolerance.
+   * - DR25
+     - The drawn resonator's analog configuration must not hold the undrawn bias, carrier, comparator or DAC, or its row fails as "no layout" whatever f0 is.
+     - blocker
+     - ``signoff/resonator.toml`` has its own trim bench holding two resonator cells, R12, Rin, the bridge and bench sources for IB and VCM.
+     - ``f0_trimmed_drawn``: met on the extracted cell in the same run, -0.045% (tt), +0.036% (ss_cold) and +0.089% (ff_hot), with DRC clean and LVS matched. On the extracted cell the trim needs Q codes 30 and 31, and the ff_hot frequency code is 11, both listed in ``signoff/pending``.
+   * - DR26
+     - Once the resonator is drawn, the Miller fault in ``circuits/ota.spice`` no longer reaches the simulation.
+     - blocker
+     - The fault moves into the layout script once the whole-circuit benches simulate the drawn cell.
+     - The faults check: the fault still patches the schematic, which every whole-circuit bench simulates, and ``pm_dm_res1`` caught it in the same run.
+   * - DR27
+     - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
+     - major
+     - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit.
+     - ``bank_step`` at three corners: 0.266 to 0.270% on the schematic in the same run. The extracted cell's steps are not measured yet.
+   * - DR28
+     - The mismatch row took f0 from the resonator and the OTA's gain from a separate fixture with its own draws.
+     - major
+     - The gain is read in place, (V(OUTP1) - V(OUTN1)) / (V(VGP1) - V(VGN1)) at 500 kHz, from the trim's own AC session.
+     - ``tests/test_otagain.py``; ``mismatch`` at ss_cold, the same run as DR15.

@@ -80,7 +80,7 @@ class Trimmer:
 def operating_point(body, name, top=True):
     """Nodesets at the operating point of one run, for the runs at any codes.
 
-    From zero the gates, the latches and the OTAs' start-up loops take about 2400 Newton
+    From zero the gates, the latches and the OTAs' start-up loops take several hundred Newton
     iterations of gmin stepping, and every AC run solves its operating point anew. The
     nodesets are released before the solution converges, so they change no answer.
     """

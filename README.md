@@ -22,41 +22,45 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 - Single-amplifier resonators on fully differential two-stage Miller OTAs with continuous-time common-mode feedback.
 - 9-bit frequency bank (binary, scales Cn and Cp together) and 5-bit Q bank (each step adds u to Cp and removes u/2 from Cn) in each resonator.
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
-- 1.62 to 1.98 V, -40 to 125 C, 1.69 mW at 1.8 V.
+- 1.62 to 1.98 V, -40 to 125 C, 1.71 mW at 1.8 V.
+- First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS.
 
 ## Results
 
-All transistor figures are from the schematic (no layout is drawn yet) and come from `signoff run signoff/hoisense.toml` or `signoff sim signoff/hoisense.toml BENCH --corner CORNER` on the netlists in `circuits/`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
+The transistor figures below come from `.ci/run` on a clean clone of commit 1fd1ab5 on 8 cores (`signoff run signoff/hoisense.toml`, which took 31 minutes of its 36-minute run). The whole-circuit benches simulate every block from its schematic in `circuits/`; the drawn resonator is judged on its own in `signoff/resonator.toml`, on its extracted netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.73 | 1.06 | 2.29 | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.44 | 2.12 | 4.58 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.18, 0.16 | 0.22, 0.23 | 0.26, 0.27 | | V |
-| Centre frequency of resonator 1 after trim (2) | +0.031 | +0.015 | -0.045 | +/-1 | % |
-| Largest step between adjacent frequency codes (2) | 0.212 | 0.214 | 0.216 | 1 | % |
-| Centre frequency before trim, middle code (2) | +32.5 | -7.0 | -34.2 | reported | % |
-| Chosen frequency code, resonator 1 (2) | 492 | 206 | 10 | 0 to 511 | |
-| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 46, -46, 991 | 34, -31, 509 | 23, -22, 471 | | |
-| f2 - f1 at the chosen codes (2) | -0.053 | +0.056 | -0.051 | | % |
-| Mismatch samples passing at 1.62 V, -40 C (3) | 35 of 40 | | | 39 of 40 | |
-| Test-mode frequency against AC centre frequency (4) | not measured | not measured | not measured | +/-1 | % |
-| Phase margin, differential, worst of -40/27/125 C (5) | 66.1, 58.3 | 68.6, 62.0 | 72.8, 67.1 | 55 | deg |
-| Phase margin, common mode, worst of -40/27/125 C (5) | 57.5, 58.3 | 72.6, 74.5 | 77.0, 78.8 | 55 | deg |
-| Power while converting (6) | | 1.69 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (7) | 1.28 | | | 10 | % FS |
+| Imbalance error at +0.45 pF, 256 cycles (1) | 0.53 | 0.07 | 0.60 | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | 1.07 | 0.07 | 1.31 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.19, 0.19 | 0.22, 0.23 | 0.28, 0.25 | | V |
+| Centre frequency of resonator 1 after trim (2) | -0.058 | +0.025 | +0.083 | +/-1 | % |
+| Centre frequency after trim, drawn cell extracted (3) | +0.036 | -0.045 | +0.089 | +/-1 | % |
+| Largest step between adjacent frequency codes (2) | 0.266 | 0.268 | 0.270 | 1 | % |
+| Centre frequency before trim, middle code (2) | +34.1 | -5.9 | -33.6 | reported | % |
+| Chosen frequency code of resonator 1, schematic (2) and extracted (3) | 472, 404 | 219, 174 | 45, 11 | 0 to 511 | |
+| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 37, -64, 959 | 33, -31, 504 | 25, -20, 355 | | |
+| f2 - f1 at the chosen codes (2) | +0.006 | -0.032 | -0.021 | | % |
+| Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 | | | 39 of 40 | |
+| OTA gain at 500 kHz in place, least of 40 samples (4) | 40.6 | | | 34 | dB |
+| Test-mode frequency against AC centre frequency (5) | +0.18 | +0.14 | +0.54 | +/-1 | % |
+| Test-mode swing per side over the counted window (5) | 0.086 to 0.088 | 0.116 to 0.116 | 0.178 to 0.179 | | V |
+| Centre frequency after a code chosen from one count (5) | -0.18 | -0.14 | -0.40 | +/-1 (stretch) | % |
+| Phase margin, differential, worst of -40/27/125 C (6) | 71.5, 64.9 | 76.8, 71.2 | 83.2, 78.2 | 55 | deg |
+| Phase margin, common mode, worst of -40/27/125 C (6) | 73.3, 75.2 | 77.1, 78.9 | 80.4, 81.8 | 55 | deg |
+| Power while converting (7) | | 1.71 | | 2.5 | mW |
+| Imbalance error after a supply ramp from zero (8) | 0.43 | | | 10 | % FS |
 
-(1) `imbalance` bench, schematic: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice` with every block in transistors) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale. The error grows in proportion to the imbalance (a gain error of 1.6% at ss_cold, 2.4% at tt and 5.1% at ff_hot), which points at the loop's in-band gain rather than at noise.
-(2) `trim` bench, schematic: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads.
-(3) `mismatch` bench, schematic, 40 fixed seeds of the kit's mismatch models. Two samples fail in the OTA's open-loop gain fixture (about 6 dB, an operating point the fixture converges to) and three in the frequency search, where the AC centre frequency stops falling with the code. See `signoff/pending`.
-(4) `testmode` bench, schematic: FTRIM1 40 codes away from the trimmed code, Q code six steps past the highest damped one, a 40 mV kick, 100 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim.
-(5) `stability` bench, schematic: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place. Pairs are resonator 1, resonator 2.
-(6) `power` bench, schematic: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
-(7) `startup` bench, schematic: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
+(1) `imbalance` bench, schematic: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice` with every block in transistors) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
+(2) `trim` bench, schematic: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
+(3) `trim` bench of `signoff/resonator.toml`, extracted layout: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources.
+(4) `mismatch` bench, schematic, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session.
+(5) `testmode` bench, schematic: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 320 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
+(6) `stability` bench, schematic: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
+(7) `power` bench, schematic: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
+(8) `startup` bench, schematic: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
 
-All of these figures come from `.ci/run` on a clean clone of commit b14e968, on 8 cores, which took 75 minutes. In that run no test-mode corner finished its 512-cycle window within the bench's 40-minute limit (now 60 minutes), and at ff_hot the bench stepped off the bank, which it no longer does.
-
-The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) do not exist yet. They are listed in `signoff/pending`.
+The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
 
 ## Interface
 
@@ -92,13 +96,13 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.1 to 0.16 V per side by the limiter, and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls as 1/(343 + code), one reading predicts the code nearest fs/4, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter, and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(370 + code) (the 343 fixed units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, make and Python 3 with numpy, scipy and pytest. `scripts/setup.sh` installs whatever of these is missing, except `signoff` itself. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Magic, make and Python 3 with numpy, scipy and pytest. `scripts/setup.sh` installs whatever of these is missing, except `signoff` itself. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-To run one conversion of a +0.45 pF bridge at the typical corner, which prints the recovered imbalance (`recovered_pf`) after a trim and a 256-cycle transient of about 15 to 25 minutes:
+To run one conversion of a +0.45 pF bridge at the typical corner, which prints the recovered imbalance (`recovered_pf`) after a trim and a 256-cycle transient of about 12 minutes:
 
 ```
 bash scripts/setup.sh && make convert
@@ -110,21 +114,50 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. On 8 cores it took 75 minutes, mostly in 256-cycle and 512-cycle transients of the whole circuit, so it misses the aim of 30 minutes; on two cores it would not finish within two hours.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 1fd1ab5 took 36 minutes on 8 cores, against an aim of 30. Its longest runs were the test-mode bench (20 minutes of its 60-minute limit), the imbalance bench (12 minutes of 40), the start-up bench (4 minutes) and the stability bench (4 minutes of 20); the 40 mismatch samples took at most 1.4 minutes each.
 
 ## Benches
 
 | Bench | Figures | How |
 |---|---|---|
 | `imbalance` | `error_pct_fs`, `recovered_pf`, `swing1_v`, `swing2_v` | AC pole-fit trim of both resonators, then 256 cycles of the whole circuit and the quadrature correlation |
-| `trim` | `f0_error_pct`, `step_max_pct`, `f0_untrimmed_pct`, Q at codes 0, 31 and chosen, `f2_minus_f1_pct` | AC runs of the whole circuit in test mode, pole fit of each resonator, code search at the corner |
-| `mismatch` | `pass`, `f0_error_pct`, `ota_gain_500k_db` | one mismatch sample: frequency trim, then the OTA's open-loop gain at 500 kHz |
-| `testmode` | `freq_error_pct`, `single_count_f0_error_pct`, window swing | test mode with FTRIM1 40 codes off the trim, counter through d_cosim, COUNT against the AC centre frequency |
+| `trim` | `f0_error_pct`, `step_max_pct`, `f0_untrimmed_pct`, Q at codes 0, 31 and chosen, `f2_minus_f1_pct` | AC runs of the whole circuit with the clock held, pole fit of each resonator, code search at the corner |
+| `mismatch` | `pass`, `f0_error_pct`, `ota_gain_500k_db` | one mismatch sample: frequency trim, then the OTA's gain at 500 kHz read in place in the same AC session |
+| `testmode` | `freq_error_pct`, `single_count_f0_error_pct`, window swing | the tester's procedure from a current kick, counter through d_cosim, COUNT against the AC centre frequency |
 | `power` | `total_mw` | supply, VREF and IREF power over 32 converting cycles |
-| `stability` | `pm_dm1_deg`, `pm_dm2_deg`, `pm_cm1_deg`, `pm_cm2_deg` | Middlebrook double injection at each OTA's outputs inside its resonator, margin at the highest unity crossing |
+| `stability` | `pm_dm1_deg`, `pm_dm2_deg`, `pm_cm1_deg`, `pm_cm2_deg` | trim, then Middlebrook double injection at each OTA's outputs at both ends of both banks and at the chosen codes, margin at the highest unity crossing |
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
+| `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
+
+Every whole-circuit transient runs at trtol=1. At ngspice's default truncation tolerance a step through a clock edge crosses the StrongARM's regeneration, and the comparator then decides against inputs of up to 85 mV.
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
+
+## Layout
+
+The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires in one row under a channel of metal3 tracks. `make layout` writes `build/resonator.gds`, which `signoff/resonator.toml` checks with DRC and LVS and extracts. The input pair is one cell of 48 fingers interleaved ABBA with a dummy at each end, Rn and Rp are six interleaved units of one `res_high_po_0p69` resistor with dummies at both ends, and every frequency-bank bit is built from the one 42.5 fF unit. The cell measures 2300 x 509 um (1.17 mm2), most of it MIM units, and its extracted wiring adds 44 pF.
+
+![Resonator layout](doc/resonator_layout.png)
+
+The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
+
+The drawn cell is not yet good enough to replace the schematic in the whole-circuit benches. Its extracted netlist holds 5352 MIM units, 393 MOSFETs and 2082 wiring capacitors, a first drawing of the same kind cost about six times the schematic's CPU in a transient of the cell bench, the wiring damps the Rp-Cp midpoints so that the trim runs out of Q codes, and at ff_hot the chosen frequency code falls inside the bottom 5% of the bank. These items are listed in `signoff/pending`.
+
+## Simulation cost
+
+Every figure here is from the schematic at tt, measured side by side with the landed commit 853b8cc on the same busy machine, because machines differ.
+
+| Quantity | 853b8cc | Now | Ratio |
+|---|---|---|---|
+| CPU of the 48-cycle `power` deck, ngspice analysis time | 223 s | 205 s | 0.92 |
+| Newton iterations of that transient | 49115 | 55579 | 1.13 |
+| Operating point of the whole circuit from zero | 2394 iterations, 4.2 s | 829 iterations, 1.1 s | 0.26 |
+| Later operating points of a trim search, from nodesets | 2394 iterations | 17 iterations, 0.26 s | |
+| Trim search of about 20 AC runs (1) | 158 s | 18 to 25 s | 0.15 |
+
+(1) The 158 s come from a side-by-side imbalance run before the OTA rework, the 18 to 25 s from the six imbalance runs of the clean-clone CI run.
+
+A whole-circuit clock cycle therefore costs about 4 s of CPU on a busy machine, and the aim of half the landed commit's CPU a cycle is not met. The bank switches are now one PMOS each, which makes an iteration cheaper, but the new carrier flops and the reworked OTA take more iterations, and every transient must stay at trtol=1 for the comparator.
 
 ## Documents
 
