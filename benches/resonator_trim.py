@@ -54,12 +54,8 @@ ccompn outn2 0 20f
 
 
 def bench(vdd):
-    setting = spice.Setting()
-    codes = (spice.code_sources("FTRIM1", setting.ftrim1, 9, vdd) + spice.code_sources("QTRIM1", setting.qtrim1, 5, vdd)
-             + spice.code_sources("FTRIM2", setting.ftrim2, 9, vdd) + spice.code_sources("QTRIM2", setting.qtrim2, 5, vdd))
-    pins = {stage: " ".join([f"ftrim{stage}_{bit}" for bit in range(8, -1, -1)] + [f"qtrim{stage}_{bit}" for bit in range(4, -1, -1)])
-            for stage in (1, 2)}
-    body = BENCH.format(vdd=vdd, pins1=pins[1], pins2=pins[2], codes="\n".join(codes))
+    body = BENCH.format(vdd=vdd, pins1=" ".join(spice.code_pins(1)), pins2=" ".join(spice.code_pins(2)),
+                        codes="\n".join(spice.all_code_sources(spice.Setting(), vdd)))
     return body.split("\n")
 
 

@@ -83,13 +83,8 @@ def loop_control(stage, mode, first):
 def margins(setting, vdd, name):
     """Phase margin of each loop at one set of codes."""
     header, netlist, folder, _ = spice.signoff_files()
-    codes = []
-    pins = {}
-    for stage in (1, 2):
-        ftrim, qtrim = getattr(setting, f"ftrim{stage}"), getattr(setting, f"qtrim{stage}")
-        codes += spice.code_sources(f"FT{stage}", ftrim, 9, vdd) + spice.code_sources(f"QT{stage}", qtrim, 5, vdd)
-        pins[stage] = " ".join([f"FT{stage}_{bit}" for bit in range(8, -1, -1)] + [f"QT{stage}_{bit}" for bit in range(4, -1, -1)])
-    circuit = CIRCUIT.format(vdd=vdd, codes="\n".join(codes), pins1=pins[1], pins2=pins[2])
+    circuit = CIRCUIT.format(vdd=vdd, codes="\n".join(spice.all_code_sources(setting, vdd)),
+                             pins1=" ".join(spice.code_pins(1)), pins2=" ".join(spice.code_pins(2)))
     control = ["op"]
     run_index = 1
     for stage in (1, 2):

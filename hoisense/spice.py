@@ -55,11 +55,21 @@ def code_sources(prefix, code, bits, vdd):
     return [f"v{prefix.lower()}_{bit} {prefix}_{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(bits)]
 
 
+def code_pins(stage):
+    """Pin names of one resonator's frequency and Q codes, most significant bit first."""
+    return [f"ftrim{stage}_{bit}" for bit in range(8, -1, -1)] + [f"qtrim{stage}_{bit}" for bit in range(4, -1, -1)]
+
+
+def all_code_sources(setting, vdd):
+    """Sources for the four trim codes of a setting, on the pins code_pins names."""
+    return (code_sources("FTRIM1", setting.ftrim1, 9, vdd) + code_sources("QTRIM1", setting.qtrim1, 5, vdd)
+            + code_sources("FTRIM2", setting.ftrim2, 9, vdd) + code_sources("QTRIM2", setting.qtrim2, 5, vdd))
+
+
 def dut(setting, vdd, clock=True, reset_release=None):
     """The top level with its bench: supply, references, bridge, clock and pin loads."""
     pins = ["vdd", "0", "clk", "rst_n", "vref", "iref", "exc_p", "exc_n", "sns_p", "sns_n", "dout", "car"]
-    pins += [f"ftrim1_{bit}" for bit in range(8, -1, -1)] + [f"qtrim1_{bit}" for bit in range(4, -1, -1)]
-    pins += [f"ftrim2_{bit}" for bit in range(8, -1, -1)] + [f"qtrim2_{bit}" for bit in range(4, -1, -1)]
+    pins += code_pins(1) + code_pins(2)
     pins += ["test"]
     c0 = 4e-12
     half = setting.dcap / 2
@@ -99,8 +109,7 @@ def dut(setting, vdd, clock=True, reset_release=None):
     else:
         lines.append(f"vreset reset 0 pwl(0 0 {reset_release} 0 {reset_release + 2e-9} {vdd})")
     lines += ["rreset reset rst_n 1k", f"vtest testlevel 0 {vdd if setting.test else 0}", "rtest testlevel test 1k"]
-    lines += code_sources("FTRIM1", setting.ftrim1, 9, vdd) + code_sources("QTRIM1", setting.qtrim1, 5, vdd)
-    lines += code_sources("FTRIM2", setting.ftrim2, 9, vdd) + code_sources("QTRIM2", setting.qtrim2, 5, vdd)
+    lines += all_code_sources(setting, vdd)
     return lines + list(setting.extra)
 
 

@@ -46,10 +46,9 @@ class Trimmer:
         self.runs += 1
         table = f"{self.name}{self.runs:03d}.txt"
         lines = []
-        for prefix, code, bits in (("FTRIM1", key[0], 9), ("QTRIM1", key[1], 5), ("FTRIM2", key[2], 9), ("QTRIM2", key[3], 5)):
-            for source in spice.code_sources(prefix, code, bits, self.vdd):
-                name, _, _, level = source.split()
-                lines.append(f"alter {name} dc={level}")
+        for source in spice.all_code_sources(setting, self.vdd):
+            name, _, _, level = source.split()
+            lines.append(f"alter {name} dc={level}")
         start, stop, points = SWEEP
         lines += [
             f"ac dec {int(points / np.log10(stop / start))} {start} {stop}",
