@@ -22,7 +22,7 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 - Single-amplifier resonators on fully differential two-stage Miller OTAs with continuous-time common-mode feedback.
 - 9-bit frequency bank (binary, scales Cn and Cp together) and 5-bit Q bank (each step adds u to Cp and removes u/2 from Cn) in each resonator.
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
-- 1.62 to 1.98 V, -40 to 125 C, 1.71 mW at 1.8 V.
+- 1.62 to 1.98 V, -40 to 125 C, 1.71 mW at 1.8 V (schematic, results table below).
 - First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS.
 
 ## Results
@@ -96,7 +96,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter, and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(370 + code) (the 343 fixed units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter (`testmode` bench, schematic, in the clean-clone run of 1fd1ab5), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(370 + code) (the 343 fixed units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
 
 ## Tools and commands
 
@@ -135,7 +135,7 @@ The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, c
 
 ## Layout
 
-The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires in one row under a channel of metal3 tracks. `make layout` writes `build/resonator.gds`, which `signoff/resonator.toml` checks with DRC and LVS and extracts. The input pair is one cell of 48 fingers interleaved ABBA with a dummy at each end, Rn and Rp are six interleaved units of one `res_high_po_0p69` resistor with dummies at both ends, and every frequency-bank bit is built from the one 42.5 fF unit. The cell measures 2300 x 509 um (1.17 mm2), most of it MIM units, and its extracted wiring adds 44 pF.
+The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires in one row under a channel of metal3 tracks. `make layout` writes `build/resonator.gds`, which `signoff/resonator.toml` checks with DRC and LVS and extracts. The input pair is one cell of 48 fingers interleaved ABBA with a dummy at each end, Rn and Rp are six interleaved units of one `res_high_po_0p69` resistor with dummies at both ends, and every frequency-bank bit is built from the one 42.5 fF unit. The cell measures 2300 x 509 um (1.17 mm2), most of it MIM units, and its extracted wiring adds 44 pF (figures of `signoff run signoff/resonator.toml` in the clean-clone run of 1fd1ab5).
 
 ![Resonator layout](doc/resonator_layout.png)
 
