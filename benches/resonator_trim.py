@@ -38,10 +38,10 @@ xrinn sns_n vgn1 0 sky130_fd_pr__res_high_po w=2 l=15.1
 iinject sns_n sns_p dc 0 ac 1
 
 * resonators and coupling
-xres1 vgp1 vgn1 outp1 outn1 {pins1} test vcm ib1 vdd 0 resonator
+xres1 vgp1 vgn1 outp1 outn1 outp1 outn1 {pins1} test vcm ib1 vdd 0 resonator
 xr12p outp1 vgp2 0 sky130_fd_pr__res_high_po w=1 l=152.6
 xr12n outn1 vgn2 0 sky130_fd_pr__res_high_po w=1 l=152.6
-xres2 vgp2 vgn2 outp2 outn2 {pins2} test vcm ib2 vdd 0 resonator
+xres2 vgp2 vgn2 outp2 outn2 outp2 outn2 {pins2} test vcm ib2 vdd 0 resonator
 
 * DAC outputs and comparator inputs
 cdacp1 vgp1 0 100f

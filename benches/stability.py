@@ -37,7 +37,7 @@ xrinp sns_p vgp1 0 sky130_fd_pr__res_high_po w=2 l=15.1
 xrinn sns_n vgn1 0 sky130_fd_pr__res_high_po w=2 l=15.1
 
 * first resonator, broken at its OTA outputs
-xres1 vgp1 vgn1 oap1 oan1 outp1 outn1 {pins1} low vcm ib1 vdd 0 resonator_core
+xres1 vgp1 vgn1 oap1 oan1 outp1 outn1 {pins1} low vcm ib1 vdd 0 resonator
 vb1p outp1 oap1 dc 0 ac 0
 vb1n outn1 oan1 dc 0 ac 0
 ib1p 0 outp1 dc 0 ac 0
@@ -46,7 +46,7 @@ ib1n 0 outn1 dc 0 ac 0
 * coupling and second resonator, broken the same way
 xr12p outp1 vgp2 0 sky130_fd_pr__res_high_po w=1 l=152.6
 xr12n outn1 vgn2 0 sky130_fd_pr__res_high_po w=1 l=152.6
-xres2 vgp2 vgn2 oap2 oan2 outp2 outn2 {pins2} low vcm ib2 vdd 0 resonator_core
+xres2 vgp2 vgn2 oap2 oan2 outp2 outn2 {pins2} low vcm ib2 vdd 0 resonator
 vb2p outp2 oap2 dc 0 ac 0
 vb2n outn2 oan2 dc 0 ac 0
 ib2p 0 outp2 dc 0 ac 0

@@ -18,7 +18,7 @@ xrinp SNS_P VGP1 VSS sky130_fd_pr__res_high_po w=2 l=15.1 $ 2.5 kOhm, 20 ns with
 xrinn SNS_N VGN1 VSS sky130_fd_pr__res_high_po w=2 l=15.1
 
 * first resonator
-xres1 VGP1 VGN1 OUTP1 OUTN1
+xres1 VGP1 VGN1 OUTP1 OUTN1 OUTP1 OUTN1
 + FTRIM1_8 FTRIM1_7 FTRIM1_6 FTRIM1_5 FTRIM1_4 FTRIM1_3 FTRIM1_2 FTRIM1_1 FTRIM1_0
 + QTRIM1_4 QTRIM1_3 QTRIM1_2 QTRIM1_1 QTRIM1_0
 + TEST VCM IB1 VDD VSS resonator
@@ -28,7 +28,7 @@ xr12p OUTP1 VGP2 VSS sky130_fd_pr__res_high_po w=1 l=152.6 $ 50 kOhm, sets the D
 xr12n OUTN1 VGN2 VSS sky130_fd_pr__res_high_po w=1 l=152.6
 
 * second resonator
-xres2 VGP2 VGN2 OUTP2 OUTN2
+xres2 VGP2 VGN2 OUTP2 OUTN2 OUTP2 OUTN2
 + FTRIM2_8 FTRIM2_7 FTRIM2_6 FTRIM2_5 FTRIM2_4 FTRIM2_3 FTRIM2_2 FTRIM2_1 FTRIM2_0
 + QTRIM2_4 QTRIM2_3 QTRIM2_2 QTRIM2_1 QTRIM2_0
 + TEST VCM IB2 VDD VSS resonator

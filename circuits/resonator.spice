@@ -1,12 +1,8 @@
 * Single-amplifier resonator
 
-.subckt resonator VGP VGN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS
-xcore VGP VGN OUTP OUTN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS resonator_core
-.ends resonator
-
-* The amplifier's outputs (OAP OAN) and the network's (OUTP OUTN) are separate pins
-* so that the stability testbench can break the loop between them.
-.subckt resonator_core VGP VGN OAP OAN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS
+* The amplifier outputs (OAP OAN) and the network (OUTP OUTN) are separate pins, joined one
+* level up, so that the stability testbench can break the loop between them.
+.subckt resonator VGP VGN OAP OAN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS
 
 * amplifier
 xota VGP VGN OAP OAN OUTP OUTN VCM IB VDD VSS ota
@@ -160,7 +156,7 @@ xsqpn4 CQPN4 VGN QTB4 VDD resonator_switch units=32
 * test-mode amplitude limiter
 xlim OUTP OUTN MP MN TEST IB VDD VSS resonator_limiter
 
-.ends resonator_core
+.ends resonator
 
 * Bank switch, one unit per bank unit, on while its gate is low
 * A low-threshold PMOS alone conducts at every corner with the plates at 0.9 V, 11 to 18 kOhm
