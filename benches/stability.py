@@ -91,8 +91,7 @@ def margins(setting, vdd, name):
         for mode in ("dm", "cm"):
             control += loop_control(stage, mode, run_index)
             run_index += 2
-    text = "\n".join([f"* OTA loop gain {setting}", f'.include "{header}"', f'.include "{netlist}"',
-                      f'.include "{spice.ROOT}/circuits/resonator.spice"', circuit, ".control", *control, ".endc", ".end", ""])
+    text = "\n".join([f"* OTA loop gain {setting}", f'.include "{header}"', f'.include "{netlist}"', circuit, ".control", *control, ".endc", ".end", ""])
     spice.run(text, name)
 
     result = {}

@@ -1,7 +1,5 @@
 * hoisense top level
 
-.include resonator.spice
-
 .subckt hoisense VDD VSS CLK RST_N VREF IREF EXC_P EXC_N SNS_P SNS_N DOUT CAR
 + FTRIM1_8 FTRIM1_7 FTRIM1_6 FTRIM1_5 FTRIM1_4 FTRIM1_3 FTRIM1_2 FTRIM1_1 FTRIM1_0
 + QTRIM1_4 QTRIM1_3 QTRIM1_2 QTRIM1_1 QTRIM1_0
@@ -49,7 +47,8 @@ cwdb DB VSS 30f
 
 * Output buffer
 .subckt hoisense_buffer A Y VDD VSS
-xfirst A B VDD VSS resonator_inverter
-xn Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin load
-xp Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 B A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pin load
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends hoisense_buffer
