@@ -17,11 +17,13 @@ xrn2n RNN VGP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 xrpp OUTP MP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 xrpn OUTN MN VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 
-* fixed capacitors, units of 42.5 fF
-xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=343 mult=343 $ 14.6 pF, leaves 9% of the bank below the ff_hot code and 7% above the ss_cold code
-xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=343 mult=343
-xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=704 mult=704 $ 2 Cn plus 18 units sets k0
-xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 m=704 mult=704
+* fixed capacitors from large units, Cp twice Cn's units, and a smaller Cp unit for the damping offset
+xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=8 mult=8
+xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=8 mult=8
+xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=16 mult=16
+xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=16 mult=16
+xcep MP VGP sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
+xcen MN VGN sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 
 * frequency bank, binary
 xftinv0 FT0 FTB0 VDD VSS resonator_inverter
@@ -158,12 +160,12 @@ xlim OUTP OUTN MP MN TEST IB VDD VSS resonator_limiter
 
 .ends resonator
 
-* Bank switch, one unit per bank unit, on while its gate is low
+* Bank switch, 1 um of width per bank unit, on while its gate is low
 * A low-threshold PMOS alone conducts at every corner with the plates at 0.9 V, 11 to 18 kOhm
 * a unit, while the NMOS of a transmission gate is off at ss_cold, so it is left out.
-* A group is one finger up to 32 units and 32 um fingers above that, as it is drawn.
+* A group is one finger, or two of 256 um with the bank node between them, as it is drawn.
 .subckt resonator_switch A B GATE VDD units=1
-xp A GATE B VDD sky130_fd_pr__pfet_01v8_lvt w={units/ceil(units/32)} l=0.35 ad={0.29*units/ceil(units/32)} as={0.29*units/ceil(units/32)} pd={2*units/ceil(units/32)+0.58} ps={2*units/ceil(units/32)+0.58} m={ceil(units/32)} mult={ceil(units/32)} $ w R C = 2e-3 on 42.5 fF at ss_cold
+xp A GATE B VDD sky130_fd_pr__pfet_01v8_lvt w={units/ceil(units/256)} l=0.35 ad={0.29*units/ceil(units/256)} as={0.29*units/ceil(units/256)} pd={2*units/ceil(units/256)+0.58} ps={2*units/ceil(units/256)+0.58} m={ceil(units/256)} mult={ceil(units/256)} $ w R C = 2e-3 on 42.5 fF at ss_cold
 .ends resonator_switch
 
 * Bank control inverter
@@ -178,11 +180,11 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * shift of a conductance across Rn. The gate sits one replica gate-source voltage below the
 * outputs' common mode, so the current grows exponentially once a terminal rises above it.
 .subckt resonator_limiter OUTP OUTN MP MN TEST IB VDD VSS
-xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6 $ wide to stay in weak inversion at the limit
-xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
+xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide to stay in weak inversion at the limit
+xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * replica, 6.7 times the width of one limiter device
-xmr GL GL CM VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40 mult=40
+xmr GL GL CM VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 m=2 mult=2
 xrcp OUTP CP VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220 $ 300 kOhm, replica current drops 20 mV
 xrcn OUTN CN VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
 

@@ -1,9 +1,5 @@
 # Resonator layout
 
-# Every connection runs through one channel of horizontal metal3 tracks, one track a net.
-# Devices and MIM columns sit in one row below it, and each terminal reaches its track on
-# its own vertical metal4 line, so two exits never share an x.
-
 drc off
 cellname create resonator
 load resonator -silent
@@ -20,18 +16,19 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc stack {x y lo hi} {
-    set pads {1 {0.16 0.13} 2 {0.14 0.19} 3 {0.25 0.25} 4 {0.2 0.25}}
+    set pads {1 {0.16 0.13} 2 {0.14 0.19} 3 {0.25 0.25} 4 {0.2 0.25} 5 {0.8 0.8}}
     for {set m $lo} {$m <= $hi} {incr m} {
         lassign [dict get $pads $m] hx hy
+        if {$m == 4 && $hi == 5} { set hx 0.6; set hy 0.6 }
         rect metal$m [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
     for {set m $lo} {$m < $hi} {incr m} {
-        set h [lindex {0 0.13 0.14 0.16} $m]
+        set h [lindex {0 0.13 0.14 0.16 0.59} $m]
         rect via$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
 }
 
-# Place a kit cell with its FIXED_BBOX lower left at (x, y) and return its origin
+# Place a kit cell with its FIXED_BBOX lower left at (x, y) and return its origin and size
 proc place {device name x y args} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
     magic::gencell sky130::$device $name {*}$args
@@ -40,97 +37,170 @@ proc place {device name x y args} {
         [expr {[lindex $fixed 2] - [lindex $fixed 0]}] [expr {[lindex $fixed 3] - [lindex $fixed 1]}]
 }
 
-# Exit bookkeeping
-set used {}
-set exits {}
-set nets {}
+# A kit cell made once, for copies placed by their lower left corner
+proc cellof {device args} {
+    box -500um -500um -500um -500um
+    magic::gencell sky130::$device scratch {*}$args
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $name
+}
 
-proc free {x} {
+proc copy {cell x y} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $cell
+}
+
+# Channels: horizontal metal3 tracks, one level a net, reached by vertical metal4
+# from exits above and below. Exits of one channel keep their x apart.
+proc channel {name gap} {
+    set ::exits($name) {}
+    set ::used($name) {}
+    set ::gap($name) $gap
+}
+
+proc free {name x} {
     for {set step 0} {$step < 4000} {incr step} {
         set clear 1
-        foreach u $::used {
-            if {abs($u - $x) < 1.0} { set clear 0; break }
+        foreach u $::used($name) {
+            if {abs($u - $x) < $::gap($name)} { set clear 0; break }
         }
-        if {$clear} { lappend ::used $x; return $x }
+        if {$clear} { lappend ::used($name) $x; return $x }
         set x [g [expr {$x + 0.05}]]
     }
-    error "no free exit near $x"
+    error "no free exit near $x in $name"
 }
 
-proc track {net} {
-    if {[lsearch -exact $::nets $net] < 0} { lappend ::nets $net }
+proc reach {name net x y} {
+    foreach u $::used($name) { if {abs($u - $x) < $::gap($name) - 1e-6 && abs($u - $x) > 1e-6} { error "exit of $net at $x crowds $u" } }
+    if {[lsearch -exact $::used($name) $x] < 0} { lappend ::used($name) $x }
+    lappend ::exits($name) [list $net $x $y]
 }
 
-# Record an exit that leaves metal4 at (x, y) for its track
-proc reach {net x y} {
-    track $net
-    lappend ::exits [list $net $x $y]
+# Exit at a free x near x, joined to (x, y) by a short metal4 jog
+proc exitnear {name net x y} {
+    set xf [free $name $x]
+    if {$xf != $x} { rect metal4 [expr {min($x, $xf) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $xf) + 0.2}] [expr {$y + 0.2}] }
+    reach $name $net $xf $y
 }
 
-# Everything is placed left to right from one cursor
-set x 0
-set gap 2.0
-proc advance {right} { set ::x [expr {$right + $::gap}] }
+# Tracks from y0 on, 1.2 um apart in direction dir, nets in the order given. With pack, a
+# net takes the first level that its span leaves free. A net with one exit gets a track
+# only if keep names it. Returns the height of each net's track.
+proc tracks {name y0 dir order {keep {}} {pack 0}} {
+    set span [dict create]
+    foreach e $::exits($name) {
+        lassign $e net x y
+        dict lappend span $net $x
+    }
+    foreach net [dict keys $span] { if {[lsearch -exact $order $net] < 0} { set order [linsert $order 0 $net] } }
+    set row [dict create]
+    set levels {}
+    foreach net $order {
+        if {![dict exists $span $net]} continue
+        set xs [dict get $span $net]
+        if {[llength $xs] < 2 && [lsearch -exact $keep $net] < 0} continue
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+        set level [llength $levels]
+        if {$pack} {
+            for {set i 0} {$i < [llength $levels]} {incr i} {
+                set clear 1
+                foreach taken [lindex $levels $i] {
+                    if {$x0 < [lindex $taken 1] && $x1 > [lindex $taken 0]} { set clear 0; break }
+                }
+                if {$clear} { set level $i; break }
+            }
+        }
+        if {$level == [llength $levels]} { lappend levels {} }
+        lset levels $level [concat [lindex $levels $level] [list [list $x0 $x1]]]
+        dict set row $net [expr {$y0 + $dir * 1.2 * $level}]
+    }
+    foreach e $::exits($name) {
+        lassign $e net xe ye
+        if {![dict exists $row $net]} continue
+        set yt [dict get $row $net]
+        rect metal4 [expr {$xe - 0.2}] $ye [expr {$xe + 0.2}] $yt
+        stack $xe $yt 3 4
+    }
+    dict for {net yt} $row {
+        set xs [dict get $span $net]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yt - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yt + 0.25}]
+    }
+    puts "channel $name: [llength $levels] levels, [dict size $row] tracks, [llength $::exits($name)] exits"
+    return $row
+}
 
-# MOSFET with its own guard ring. strips: nf+1 nets left to right; gates: nf nets, the one
-# named bottom goes to the lower gate pads.
-proc mos {name device w l nf strips gates body {bottom ""}} {
+# Devices of a row stand on ::y from the cursor ::x, and their exits go to channel ::ch
+proc advance {right} { set ::x [expr {$right + 2.0}] }
+
+# MOSFET with its own guard ring. strips: nf+1 nets left to right; gates: nf nets, on the
+# lower gate pads but for the net named top.
+proc mos {name device w l nf strips gates body {top ""}} {
     set x $::x
-    puts "device $name $device at [format %.2f $x]"
+    set ch $::ch
     set pmos [string match *pfet* $device]
     set narrow [expr {$w < 1.4}]
     set alternate [expr {$nf > 1 && $l < 0.26}]
-    set args [list w $w l $l nf $nf guard 1 viagt 100 topc 1 botc [expr {$alternate || $bottom ne ""}]]
-    lassign [place sky130_fd_pr__$device $name $x 0 {*}$args] ox oy width height
+    set args [list w $w l $l nf $nf guard 1 topc 1 botc [expr {!$narrow}]]
+    lappend args [expr {$narrow ? "viagt" : "viagb"}] 100
+    lassign [place sky130_fd_pr__$device $name $x $::y {*}$args] ox oy width height
     set right [expr {$x + $width}]
-    set ring [expr {$oy + $height / 2.0}]
     set gy [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275)}]
-
-    # Without bottom gate contacts the cell is centred above the diffusion, so work from the ring.
-    set oy [expr {$ring - $w / 2.0 - ($pmos ? 0.83 : 0.785)}]
     set half [expr {max($l, $nf > 1 ? 0.185 : 0) / 2.0}]
     set pitch [expr {2 * ceil($half / 0.005 - 1e-6) * 0.005 + 0.29}]
     set column {}
     for {set j 0} {$j <= $nf} {incr j} { lappend column [expr {$ox + ($j - $nf / 2.0) * $pitch}] }
 
-    # body tie from the top side of the ring
-    set xb [free [expr {$x + 0.3}]]
-    rect metal1 [expr {$x + 0.2}] [expr {$ring - 0.115}] [expr {$xb + 0.2}] [expr {$ring + 0.115}]
-    stack $xb $ring 1 4
-    reach $body $xb $ring
-    set right [expr {max($right, $xb + 0.3)}]
-
     if {$narrow} {
+        # Without bottom gate contacts the cell is centred above the diffusion, so work from
+        # the top ring, whose metal1 takes the body.
+        set ring [expr {$::y + $height}]
+        set oy [expr {$ring - $w / 2.0 - ($pmos ? 0.83 : 0.785)}]
+        set xb [free $ch [expr {$x + 0.3}]]
+        rect metal1 [expr {$x + 0.2}] [expr {$ring - 0.115}] [expr {$xb + 0.2}] [expr {$ring + 0.115}]
+        stack $xb $ring 1 4
+        reach $ch $body $xb $ring
+
         # drain column down and out under the ring, source and gate out to the right in metal2
         lassign $column xd xs
-        set low [expr {$ring - $height - 0.6}]
-        rect metal1 [expr {$xd - 0.115}] [expr {$low - 0.15}] [expr {$xd + 0.115}] [expr {$oy}]
-        set xe [free [expr {$xd + 0.5}]]
+        set low [expr {$::y - 0.6}]
+        rect metal1 [expr {$xd - 0.115}] [expr {$low - 0.15}] [expr {$xd + 0.115}] $oy
+        set xe [free $ch [expr {$xd + 0.5}]]
         rect metal1 [expr {$xd - 0.115}] [expr {$low - 0.15}] [expr {$xe + 0.2}] [expr {$low + 0.15}]
         stack $xe $low 1 4
-        reach [lindex $strips 0] $xe $low
+        reach $ch [lindex $strips 0] $xe $low
         set ys [expr {$oy + $w / 2.0 - 0.26}]
         stack $xs $ys 1 2
-        set xe2 [free [expr {$xs + 0.6}]]
+        set xe2 [free $ch [expr {$xs + 0.6}]]
         rect metal2 $xs [expr {$ys - 0.16}] $xe2 [expr {$ys + 0.16}]
         stack $xe2 $ys 2 4
-        reach [lindex $strips 1] $xe2 $ys
+        reach $ch [lindex $strips 1] $xe2 $ys
         rect metal1 [expr {$ox - 0.18}] [expr {$oy + $gy - 0.13}] [expr {$ox + 0.18}] [expr {$oy + $gy + 0.13}]
         stack $ox [expr {$oy + $gy}] 1 2
-        set xe3 [free [expr {$xe2 + 0.5}]]
+        set xe3 [free $ch [expr {$xe2 + 0.5}]]
         rect metal2 $ox [expr {$oy + $gy - 0.16}] $xe3 [expr {$oy + $gy + 0.16}]
         stack $xe3 [expr {$oy + $gy}] 2 4
-        reach [lindex $gates 0] $xe3 [expr {$oy + $gy}]
+        reach $ch [lindex $gates 0] $xe3 [expr {$oy + $gy}]
         advance [expr {max($right, $xe, $xe2, $xe3) + 0.4}]
         return
     }
 
-    # source and drain straps over the body
+    # body tie from the lower side of the ring
+    set xb [free $ch [expr {$x + 0.3}]]
+    rect metal1 [expr {$x + 0.2}] [expr {$::y - 0.115}] [expr {$xb + 0.2}] [expr {$::y + 0.115}]
+    stack $xb $::y 1 4
+    reach $ch $body $xb $::y
+    set right [expr {max($right, $xb + 0.3)}]
+
+    # source and drain straps over the lower end of the fingers
     set order {}
     foreach net $strips { if {[lsearch -exact $order $net] < 0} { lappend order $net } }
     set k 0
     foreach net $order {
-        set y [expr {$oy + $w / 2.0 - 0.25 - 0.6 * $k}]
+        set y [expr {$oy - $w / 2.0 + 0.25 + 0.6 * $k}]
         set xs {}
         for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $strips $j] eq $net} {
@@ -141,16 +211,17 @@ proc mos {name device w l nf strips gates body {bottom ""}} {
             }
         }
         set x0 [tcl::mathfunc::min {*}$xs]
-        set xe [free $x0]
+        set xe [free $ch $x0]
         set x1 [expr {max([tcl::mathfunc::max {*}$xs], $xe)}]
         rect metal2 [expr {$x0 - 0.13}] [expr {$y - 0.16}] [expr {$x1 + 0.13}] [expr {$y + 0.16}]
         stack $xe $y 2 4
-        reach $net $xe $y
+        reach $ch $net $xe $y
         set right [expr {max($right, $x1 + 0.4)}]
         incr k
     }
 
-    # gate straps, top and bottom pads; an end finger's gate may join its outer strip in metal1
+    # Gate straps. An end finger's gate may join its outer strip in metal1 at the top, and a
+    # short gate pad left unused gets a metal1 patch for its minimum area.
     set groups [dict create]
     for {set f 0} {$f < $nf} {incr f} {
         set net [lindex $gates $f]
@@ -164,7 +235,7 @@ proc mos {name device w l nf strips gates body {bottom ""}} {
         if {$alternate} {
             set side [expr {$f % 2 ? 1 : -1}]
         } else {
-            set side [expr {$net eq $bottom ? -1 : 1}]
+            set side [expr {$net eq $top ? 1 : -1}]
         }
         dict lappend groups $net [list $xf $side]
     }
@@ -183,11 +254,11 @@ proc mos {name device w l nf strips gates body {bottom ""}} {
             set y [expr {$oy + $side * $gy}]
             set x0 [expr {$link ? $xl : [tcl::mathfunc::min {*}$xs]}]
             set x1 [tcl::mathfunc::max {*}$xs]
-            if {$side == [expr {[dict exists $spans 1] ? 1 : -1}]} {
-                set xe [free [tcl::mathfunc::min {*}$xs]]
+            if {$side == [expr {[dict exists $spans -1] ? -1 : 1}]} {
+                set xe [free $ch [tcl::mathfunc::min {*}$xs]]
                 set x1 [expr {max($x1, $xe)}]
                 stack $xe $y 2 4
-                reach $net $xe $y
+                reach $ch $net $xe $y
                 set right [expr {max($right, $x1 + 0.4)}]
             }
             rect metal2 [expr {$x0 - 0.13}] [expr {$y - 0.16}] [expr {$x1 + 0.13}] [expr {$y + 0.16}]
@@ -196,62 +267,91 @@ proc mos {name device w l nf strips gates body {bottom ""}} {
             rect metal2 [expr {$xl - 0.13}] [expr {$oy - $gy - 0.16}] [expr {$xl + 0.13}] [expr {$oy + $gy + 0.16}]
         }
     }
+    if {$l < 0.4} {
+        for {set f 0} {$f < $nf} {incr f} {
+            set xf [expr {$ox + ($f - ($nf - 1) / 2.0) * $pitch}]
+            foreach side {-1 1} {
+                rect metal1 [expr {$xf - 0.18}] [expr {$oy + $side * $gy - 0.13}] [expr {$xf + 0.18}] [expr {$oy + $side * $gy + 0.13}]
+            }
+        }
+    }
     advance $right
 }
 
 # High-resistance poly unit, ends out to the right in metal1
 proc res {name model l top bottom} {
     set x $::x
-    puts "device $name res_high_po_$model at [format %.2f $x]"
     set w [dict get {0p35 0.35 0p69 0.69 1p41 1.41} $model]
-    box [g $x]um 0um [g $x]um 0um
+    box [g $x]um [g $::y]um [g $x]um [g $::y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_$model $name l $l nx 1 guard 0 vias 1
     set ox [expr {$x + $w / 2.0}]
-    set oy [expr {$l / 2.0 + 2.08}]
+    set oy [expr {$::y + $l / 2.0 + 2.08}]
     set right [expr {$x + $w}]
     foreach net [list $top $bottom] sign {1 -1} {
         set y [expr {$oy + $sign * ($l / 2.0 + 1.0)}]
-        set xe [free [expr {$ox + 0.8}]]
+        set xe [free $::ch [expr {$ox + 0.8}]]
         rect metal1 $ox [expr {$y - 0.15}] [expr {$xe + 0.2}] [expr {$y + 0.15}]
         stack $xe $y 1 4
-        reach $net $xe $y
+        reach $::ch $net $xe $y
         set right [expr {max($right, $xe + 0.4)}]
     }
     advance $right
 }
 
-# MIM column of ny units; its exits start on the strap ends, or for a single unit, which has
-# no straps, on the top plate and on the bottom pickup
-proc column {top bottom size ny} {
-    set half [expr {($size + 1.86) / 2.0}]
+# Row of 0.35 um poly units sharing one net at the top; each lower end joins its net's
+# metal2 bar
+proc resrow {name l top bottoms} {
+    set x $::x
+    set n [llength $bottoms]
+    box [g $x]um [g $::y]um [g $x]um [g $::y]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l nx $n guard 0 vias 1
+    set oy [expr {$::y + $l / 2.0 + 2.08}]
+    set yt [expr {$oy + $l / 2.0 + 1.0}]
+    set yb [expr {$oy - $l / 2.0 - 1.0}]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$x + 0.175 + 0.83 * $i}] }
+    set x1 [lindex $xs end]
+    rect metal1 [lindex $xs 0] [expr {$yt - 0.15}] $x1 [expr {$yt + 0.15}]
+    set xe [free $::ch [expr {$x1 + 0.8}]]
+    rect metal1 $x1 [expr {$yt - 0.15}] [expr {$xe + 0.2}] [expr {$yt + 0.15}]
+    stack $xe $yt 1 4
+    reach $::ch $top $xe $yt
+    set right [expr {$xe + 0.4}]
+    set nets {}
+    foreach net $bottoms { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
+    set k 0
+    foreach net $nets {
+        set y [expr {$yb - 0.6 + 0.6 * $k}]
+        foreach xi $xs bottom $bottoms {
+            if {$bottom ne $net} continue
+            rect metal1 [expr {$xi - 0.16}] [expr {$y - 0.16}] [expr {$xi + 0.16}] [expr {$y + 0.16}]
+            rect via1 [expr {$xi - 0.13}] [expr {$y - 0.13}] [expr {$xi + 0.13}] [expr {$y + 0.13}]
+        }
+        set xe [free $::ch [expr {$x1 + 0.8}]]
+        rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {$xe + 0.13}] [expr {$y + 0.16}]
+        stack $xe $y 2 4
+        reach $::ch $net $xe $y
+        set right [expr {max($right, $xe + 0.4)}]
+        incr k
+    }
+    advance $right
+}
+
+# MIM column of ny units at the cursor, exits at the lower ends of its straps; a single
+# unit has no straps, so its exits start on the top plate and on the bottom pickup
+proc mimcol {top bottom size ny} {
+    set hx [expr {($size + 1.86) / 2.0}]
     set pitch [expr {$size + 1.6}]
-    set xc [expr {$::x + $half}]
-    set yc [expr {$ny * $pitch / 2.0}]
-    puts "column $top $bottom $ny x $size at [format %.2f $::x]"
-    lassign [place sky130_fd_pr__cap_mim_m3_1 cap[llength $::used] [expr {$xc - $half}] \
+    set yc [expr {$::y + ($ny * $pitch - 1.2) / 2.0 + ($ny > 1 ? 0.6 : 0)}]
+    lassign [place sky130_fd_pr__cap_mim_m3_1 mim[incr ::count] $::x \
         [expr {$yc + ($ny - 1) * $pitch / 2.0 - ($size + 0.4) / 2.0}] \
         w $size l $size nx 1 ny $ny tconnect 1 bconnect 1] ox oy
-    foreach net [list $top $bottom] dx [list [expr {-$half + 0.2 + $size / 2.0}] [expr {$half - 0.26}]] {
-        set xs [g [expr {$ox + $dx}]]
-        foreach u $::used { if {abs($u - $xs) < 1.0} { error "column exit at $xs blocked" } }
-        lappend ::used $xs
-        reach $net $xs [expr {$oy + ($ny > 1 ? $yc - 0.2 : $size / 2.0 - 0.3)}]
+    set ox [expr {$::x + $hx}]
+    set low [expr {$ny > 1 ? $::y : $oy - $size / 2.0 + 0.3}]
+    foreach net [list $top $bottom] dx [list -0.73 [expr {$hx - 0.26}]] {
+        reach $::ch $net [g [expr {$ox + $dx}]] $low
     }
-    set ::x [expr {$::x + 2 * $half + 1.3}]
-}
-
-proc chunks {units} {
-    set sizes [lrepeat [expr {$units / 60}] 60]
-    if {$units % 60} { lappend sizes [expr {$units % 60}] }
-    return $sizes
-}
-
-# Bank switch, one PMOS of 1 um a unit in fingers of at most 32 um
-proc pswitch {name a b gate units} {
-    set fingers [expr {($units + 31) / 32}]
-    set strips {}
-    for {set j 0} {$j <= $fingers} {incr j} { lappend strips [expr {$j % 2 ? $b : $a}] }
-    mos $name pfet_01v8_lvt [expr {$units / $fingers}] 0.35 $fingers $strips [lrepeat $fingers $gate] VDD
+    set ::x [expr {$::x + 2 * $hx + 1.3}]
 }
 
 proc inverter {name a y} {
@@ -259,35 +359,147 @@ proc inverter {name a y} {
     mos ${name}p pfet_01v8 1 0.15 1 [list $y VDD] [list $a] VDD
 }
 
-# OTA, with the input pair and the output sinks interleaved ABBA on shared sources
-mos ota_b nfet_01v8 8 2 1 {IB VSS} {IB} VSS
-mos ota_t nfet_01v8 8 2 17 [lrepeat 9 TAIL VSS] [lrepeat 17 IB] VSS
-mos ota_pair nfet_01v8_lvt 16 0.5 50 \
-    {TAIL TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN \
-    TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL XN TAIL XP TAIL XP TAIL XN TAIL \
-    XN TAIL XP TAIL TAIL} \
-    {TAIL VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN \
-    VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN VGN VGP VGP VGP VGP VGN VGN VGN \
-    VGN VGP VGP TAIL} VSS VGN
-mos ota_3 pfet_01v8_lvt 4 0.5 17 [lrepeat 9 XP SP] [lrepeat 17 CMC] VDD
-mos ota_4 pfet_01v8_lvt 4 0.5 17 [lrepeat 9 XN SN] [lrepeat 17 CMC] VDD
-for {set i 0} {$i < 17} {incr i} {
-    res ota_rsp3_$i 0p35 58 VDD SP
-    res ota_rsn4_$i 0p35 58 VDD SN
+# Bank column of unit w centred on xc, first unit centred on y0. segments: {top bottom
+# count} from the bottom up, all on one top net; spare dummy slots follow at the top.
+# Each segment's bottom plate leaves on a metal2 lane of its own under the column, the
+# top plates on one metal5 line from the topmost unit.
+proc bankcol {w xc y0 segments spare} {
+    set hx [expr {($w + 1.86) / 2.0}]
+    set py [expr {$w + 1.6}]
+    set hy [expr {($w + 0.4) / 2.0}]
+    set cell $::unit($w)
+    set r 0
+    set i 0
+    foreach segment $segments {
+        lassign $segment top bottom count
+        set ya [expr {$y0 + $r * $py}]
+        set yb [expr {$ya + ($count - 1) * $py}]
+        for {set k 0} {$k < $count} {incr k} {
+            copy $cell [expr {$xc - $hx}] [expr {$ya + $k * $py - $hy}]
+        }
+        rect metal4 [expr {$xc + $hx - 0.5}] $ya [expr {$xc + $hx - 0.02}] $yb
+
+        # pickup via down to the lane, staggered exits so that neighbouring pads keep apart
+        set xv [expr {$xc + $hx - 0.7}]
+        set xl [expr {$xv - 0.7 * $i}]
+        set ye [expr {$::lanes - 0.9 * ($i % 2)}]
+        rect via2 [expr {$xv - 0.14}] [expr {$ya - 0.14}] [expr {$xv + 0.14}] [expr {$ya + 0.14}]
+        rect metal2 [expr {$xv - 0.14}] [expr {$ya - 0.19}] [expr {$xv + 0.14}] [expr {$ya + 0.19}]
+        rect metal2 [expr {$xl - 0.1}] [expr {$ya - 0.1}] $xv [expr {$ya + 0.1}]
+        rect metal2 [expr {$xl - 0.1}] $ye [expr {$xl + 0.1}] $ya
+        stack $xl $ye 2 4
+        reach bar $bottom $xl $ye
+        incr r $count
+        incr i
+    }
+    set ytop [expr {$y0 + ($r - 1) * $py}]
+    rect metal4 [expr {$xc - 0.99}] $y0 [expr {$xc - 0.47}] $ytop
+    lappend ::tops [list $top [expr {$xc - 0.73}] $ytop]
+
+    # Shield the column in metal1 on the virtual ground that its switches join, so that
+    # the bottom plates of groups that are off load a virtual ground and not the midpoints.
+    # Cp shields join below the array, Cn shields above it.
+    lassign [dict get {MP {VGP low} OUTP {VGN high} MN {VGN low} OUTN {VGP high}} $top] vg end
+    set y1 [expr {$y0 + ($r + $spare - 1) * $py + $hy + 0.6}]
+    set y2 [expr {$y0 - $hy - 0.6}]
+    if {$end eq "low"} { set y2 [expr {$::shield(low) - 0.5}] } else { set y1 [expr {$::shield(high) + 0.5}] }
+    rect metal1 [expr {$xc - $hx + 0.2}] $y2 [expr {$xc + $hx - 0.2}] $y1
+    lappend ::comb($vg,$end) [expr {$xc - $hx + 0.2}] [expr {$xc + $hx - 0.2}]
+
+    # spare slots hold dummies tied to the one above
+    for {set k 0} {$k < $spare} {incr k} {
+        set yd [expr {$y0 + ($r + $k) * $py}]
+        copy $cell [expr {$xc - $hx}] [expr {$yd - $hy}]
+        dummytie $w $xc $yd
+        rect metal4 [expr {$xc - $hx + 0.6}] $yd [expr {$xc - $hx + 1.1}] [expr {$yd + $py}]
+    }
 }
-mos ota_5 pfet_01v8 5 0.25 18 [concat [lrepeat 9 OUTP VDD] OUTP] [lrepeat 18 XP] VDD
-mos ota_6 pfet_01v8 5 0.25 18 [concat [lrepeat 9 OUTN VDD] OUTN] [lrepeat 18 XN] VDD
-mos ota_78 nfet_01v8 8 2 24 [lrange [lrepeat 7 OUTP VSS OUTN VSS] 0 24] [lrepeat 24 IB] VSS
-mos ota_9 nfet_01v8_lvt 16 2 1 {CMC S9} {CMS} VSS
-mos ota_10 nfet_01v8_lvt 16 2 1 {CMR S10} {VCM} VSS
+
+# Join a dummy's top plate to its bottom plate pickup
+proc dummytie {w xc yc} {
+    set hx [expr {($w + 1.86) / 2.0}]
+    rect metal4 [expr {$xc - $hx + 0.6}] [expr {$yc - 0.25}] [expr {$xc + $hx - 0.02}] [expr {$yc + 0.25}]
+}
+
+# Dummy strip of w by l with its lower left m3 corner at (x, y), tied in itself
+proc strip {w l x y} {
+    set key $w,$l
+    if {![info exists ::strips($key)]} { set ::strips($key) [cellof sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1] }
+    copy $::strips($key) $x $y
+    set yc [expr {$y + ($l + 0.4) / 2.0}]
+    rect metal4 [expr {$x + 0.6}] [expr {$yc - 0.25}] [expr {$x + $w + 1.84}] [expr {$yc + 0.25}]
+}
+
+# Bank switch, one low-threshold PMOS of 1 um a unit, hanging from the row top ::ytop
+# with its lower left at x; the drain goes up to the bar channel, the gate and the
+# source down to the code channel
+proc bankswitch {x w nf vg cf gate} {
+    lassign [place sky130_fd_pr__pfet_01v8_lvt sw[incr ::count] $x [expr {$::ytop - $w - 1.31}] \
+        w $w l 0.35 nf $nf guard 1 topc 0 botc 1 viagt 100] ox oy width height
+    set top [expr {$::ytop - 0.475}]
+    set bottom [expr {$top - $w}]
+    set yg [expr {$bottom - 0.32}]
+    set yd [expr {$top - 0.2}]
+    set ys [expr {$bottom + 0.2}]
+    if {$nf == 1} {
+        set xd [expr {$ox + 0.32}]
+        set sources [list [expr {$ox - 0.32}]]
+        set pads [list $ox]
+    } else {
+        set xd $ox
+        set sources [list [expr {$ox - 0.64}] [expr {$ox + 0.64}]]
+        set pads [list [expr {$ox - 0.32}] [expr {$ox + 0.32}]]
+    }
+    foreach xv [concat [list $xd] $sources] yv [concat [list $yd] [lrepeat [llength $sources] $ys]] {
+        stack $xv $yv 1 2
+    }
+    rect metal2 [expr {$xd - 0.1}] $yd [expr {$xd + 0.1}] [expr {$::ytop + 1.0}]
+    stack $xd [expr {$::ytop + 1.0}] 2 4
+    reach bar $cf $xd [expr {$::ytop + 1.0}]
+
+    rect metal1 [expr {[lindex $pads 0] - 0.18}] [expr {$yg - 0.13}] [expr {[lindex $pads end] + 0.18}] [expr {$yg + 0.13}]
+    stack $ox $yg 1 2
+    rect metal2 [expr {$ox - 0.1}] $::ybottom [expr {$ox + 0.1}] $yg
+    stack $ox $::ybottom 2 4
+    reach code $gate $ox $::ybottom
+
+    set xs [expr {$x}]
+    rect metal2 $xs [expr {$ys - 0.16}] [lindex $sources end] [expr {$ys + 0.16}]
+    rect metal2 [expr {$xs - 0.1}] $::ybottom [expr {$xs + 0.1}] $ys
+    stack $xs $::ybottom 2 4
+    reach code $vg $xs $::ybottom
+    return [expr {$x + $width}]
+}
+
+set count 0
+set tops {}
+
+# Amplifier, Rn Rp and limiter in one row above the top channel
+channel top 1.0
+set ch top
+set x 0
+set y 0
+mos ota_b nfet_01v8 8 2 1 {IB VSS} {IB} VSS
+mos ota_t nfet_01v8 136 2 1 {TAIL VSS} {IB} VSS
+mos ota_pair nfet_01v8_lvt 48 0.5 10 {TAIL TAIL XP TAIL XN TAIL XN TAIL XP TAIL TAIL} \
+    {TAIL VGP VGP VGN VGN VGN VGN VGP VGP TAIL} VSS VGN
+mos ota_7 nfet_01v8 96 2 1 {OAP VSS} {IB} VSS
+mos ota_8 nfet_01v8 96 2 1 {OAN VSS} {IB} VSS
+mos ota_3 pfet_01v8_lvt 68 0.5 1 {XP SP} {CMC} VDD
+mos ota_4 pfet_01v8_lvt 68 0.5 1 {XN SN} {CMC} VDD
+resrow ota_rs 58 VDD [concat {*}[lrepeat 17 {SP SN}]]
+mos ota_5 pfet_01v8 90 0.25 1 {OAP VDD} {XP} VDD
+mos ota_6 pfet_01v8 90 0.25 1 {OAN VDD} {XN} VDD
+
+# common-mode pair as ABBA between dummies
+mos ota_9a nfet_01v8_lvt 8 2 2 {S9 S9 CMC} {S9 CMS} VSS
+mos ota_10 nfet_01v8_lvt 8 2 2 {S10 CMR S10} {VCM VCM} VSS
+mos ota_9b nfet_01v8_lvt 8 2 2 {CMC S9 S9} {CMS S9} VSS
 mos ota_t9 nfet_01v8 8 2 1 {S9 VSS} {IB} VSS
 mos ota_t10 nfet_01v8 8 2 1 {S10 VSS} {IB} VSS
-mos ota_12 pfet_01v8_lvt 4 0.5 2 {S12 CMC S12} {CMC CMC} VDD
-mos ota_13 pfet_01v8_lvt 4 0.5 2 {S13 CMR S13} {CMR CMR} VDD
-for {set i 0} {$i < 2} {incr i} {
-    res ota_rs12_$i 0p35 58 VDD S12
-    res ota_rs13_$i 0p35 58 VDD S13
-}
+mos ota_12 pfet_01v8_lvt 8 0.5 1 {CMC S12} {CMC} VDD
+mos ota_13 pfet_01v8_lvt 8 0.5 1 {CMR S13} {CMR} VDD
+resrow ota_rsd 58 VDD {S12 S13 S13 S12}
 mos ota_det pfet_01v8_lvt 1 4 1 {DET VDD} {CMC} VDD
 mos ota_ds nfet_01v8 0.42 8 1 {DET VSS} {IB} VSS
 mos ota_sp pfet_01v8 1 0.5 1 {KICK VDD} {DET} VDD
@@ -299,64 +511,23 @@ res ota_rzn 1p41 4.5 XN ZN
 res ota_rsp 0p35 100 OUTP CMS
 res ota_rsn 0p35 100 OUTN CMS
 res ota_rdeg 0p35 110 S9 S10
-column OUTP ZP 30 2
-column OUTN ZN 30 2
-column OUTP CMS 22 1
-column OUTN CMS 22 1
+mimcol OAP ZP 30 2
+mimcol OAN ZN 30 2
+mimcol OUTP CMS 22 1
+mimcol OUTN CMS 22 1
 
-# Rn and Rp, six units of one resistor interleaved between two dummies
+# Rn and Rp, six units of one resistor interleaved between two dummies; the P and N
+# halves of the cell meet at the middle of this group
 foreach {name top bottom} {rdum0 VSS VSS rn1p OUTP RNP rn2n RNN VGP rpp OUTP MP rpn OUTN MN rn2p RNP VGN
     rn1n OUTN RNN rdum1 VSS VSS} {
+    if {$name eq "rpn"} { set centre [expr {$x - 1.0}] }
     res $name 0p69 12.36 $top $bottom
 }
 
-# Fixed capacitors, each Cn column between two Cp columns of the other side, so a midpoint's
-# top plates face bottom plates on their own virtual ground
-set cn [chunks 343]
-set cp [chunks 704]
-for {set i 0} {$i < [llength $cn]} {incr i} {
-    foreach top {OUTN OUTP} ptop {MP MN} vn {VGP VGN} vp {VGP VGN} {
-        column $ptop $vp 4.46 [lindex $cp [expr {2 * $i}]]
-        column $top $vn 4.46 [lindex $cn $i]
-        if {2 * $i + 1 < [llength $cp]} { column $ptop $vp 4.46 [lindex $cp [expr {2 * $i + 1}]] }
-    }
-}
-
-# Frequency bank, every bit from the one 4.46 um unit, each group beside its switch. The
-# Cp groups come first, so the midpoints' tracks stay short.
-foreach groups {{fpp fpn} {fnp fnn}} {
-    for {set k 0} {$k < 9} {incr k} {
-        foreach group $groups {
-            lassign [dict get {fnp {OUTP VGN 1} fnn {OUTN VGP 1} fpp {MP VGP 2} fpn {MN VGN 2}} $group] top vg scale
-            set node [string toupper C$group$k]
-            pswitch s$group$k $node $vg FTB$k [expr {$scale << $k}]
-            foreach ny [chunks [expr {$scale << $k}]] { column $top $node 4.46 $ny }
-        }
-    }
-}
-
-# Q bank from its own 3.39 um unit; the Cn half switches on the inverted code
-foreach groups {{qpp qpn} {qnp qnn}} {
-    for {set k 0} {$k < 5} {incr k} {
-        foreach group $groups {
-            lassign [dict get {qnp {OUTP VGN 1 QT} qnn {OUTN VGP 1 QT} qpp {MP VGP 2 QTB}
-                qpn {MN VGN 2 QTB}} $group] top vg scale gate
-            set node [string toupper C$group$k]
-            pswitch s$group$k $node $vg $gate$k [expr {$scale << $k}]
-            foreach ny [chunks [expr {$scale << $k}]] { column $top $node 3.39 $ny }
-        }
-    }
-}
-
-# Code inverters
-for {set k 0} {$k < 9} {incr k} { inverter ftinv$k FT$k FTB$k }
-for {set k 0} {$k < 5} {incr k} { inverter qtinv$k QT$k QTB$k }
-
 # Test-mode limiter
-inverter tinv TEST TESTB
-mos lim_p pfet_01v8_lvt 10 1 6 [concat [lrepeat 3 OUTP MN] OUTP] [lrepeat 6 LGL] VDD
-mos lim_n pfet_01v8_lvt 10 1 6 [concat [lrepeat 3 OUTN MP] OUTN] [lrepeat 6 LGL] VDD
-mos lim_r pfet_01v8_lvt 10 1 40 [concat [lrepeat 20 LGL LCM] LGL] [lrepeat 40 LGL] VDD
+mos lim_p pfet_01v8_lvt 60 1 1 {OUTP MN} {LGL} VDD
+mos lim_n pfet_01v8_lvt 60 1 1 {OUTN MP} {LGL} VDD
+mos lim_r pfet_01v8_lvt 200 1 2 {LCM LGL LCM} {LGL LGL} VDD
 res lim_rcp 0p35 220 OUTP LCP
 res lim_rcn 0p35 220 OUTN LCN
 mos lim_scp pfet_01v8_lvt 1 0.35 1 {LCP LCM} {TESTB} VDD
@@ -364,50 +535,307 @@ mos lim_scn pfet_01v8_lvt 1 0.35 1 {LCN LCM} {TESTB} VDD
 mos lim_s nfet_01v8 0.42 0.15 1 {LGL LSK} {TEST} VSS
 mos lim_k nfet_01v8 0.42 8 1 {LSK VSS} {IB} VSS
 mos lim_off pfet_01v8 1 0.15 1 {LGL VDD} {TEST} VDD
-set right $x
+inverter tinv TEST TESTB
+set rowright $x
+puts "row: [format %.1f $rowright] um, centre [format %.1f $centre]"
 
-# Channel of metal3 tracks above everything
-set top 0
-foreach e $exits { set top [expr {max($top, [lindex $e 2])}] }
-set base [g [expr {$top + 3.0}]]
-
-# Each Rp-Cp midpoint's track lies between its own virtual ground and a static code line,
-# because capacitance from a midpoint to anything else costs Q.
-set order {VGP MP FT8 MN VGN}
-foreach net $nets { if {[lsearch -exact $order $net] < 0} { lappend order $net } }
-set nets $order
-set row [dict create]
-set i 0
-foreach net $nets { dict set row $net [expr {$base + 1.2 * $i}]; incr i }
-
-# Exits up to their tracks
-set span [dict create]
-foreach e $exits {
-    lassign $e net xe ye
-    set yt [dict get $row $net]
-    rect metal4 [expr {$xe - 0.2}] $ye [expr {$xe + 0.2}] [expr {$yt + 0.25}]
-    stack $xe $yt 3 4
-    dict lappend span $net $xe
+# Fixed Cn and Cp from large units below the top channel: per half, Cp twice Cn's units
+# and interleaved with them, and one smaller Cp unit that sets the damping offset
+set fixsize 28.9
+set offsize 19.41
+set nets {}
+foreach e $exits(top) { if {[lsearch -exact $nets [lindex $e 0]] < 0} { lappend nets [lindex $e 0] } }
+foreach net {VGP VGN OUTP OUTN MP MN VDD VSS} { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
+set channelbottom [expr {-3.0 - 1.2 * [llength $nets]}]
+set fixpitch [expr {$fixsize + 1.6}]
+set yfix [expr {$channelbottom - 3.0 - 2 * $fixpitch}]
+set ymp [expr {$yfix - 2.0}]
+set yop [expr {$ymp - 3.0}]
+set bus(MP) $ymp
+set bus(MN) $ymp
+set bus(OUTP) $yop
+set bus(OUTN) $yop
+set fixcn {}
+set hx [expr {($fixsize + 1.86) / 2.0}]
+set colw [expr {2 * $hx + 1.3}]
+set offw [expr {$offsize + 1.86 + 1.3}]
+set halfw [expr {12 * $colw + $offw}]
+foreach side {P N} {
+    if {$side eq "P"} {
+        lassign {OUTP VGN MP VGP} cnt cnb cpt cpb
+        set order [concat [lrepeat 4 Cp Cn Cp] E]
+        set x [expr {$centre - 1.5 - $halfw}]
+    } else {
+        lassign {OUTN VGP MN VGN} cnt cnb cpt cpb
+        set order [concat E [lrepeat 4 Cp Cn Cp]]
+        set x [expr {$centre + 1.5}]
+    }
+    foreach kind $order {
+        if {$kind eq "E"} {
+            set h [expr {($offsize + 1.86) / 2.0}]
+            lassign [place sky130_fd_pr__cap_mim_m3_1 fix[incr count] $x [expr {$yfix + 0.6}] \
+                w $offsize l $offsize nx 1 ny 1] ox oy
+            set ox [expr {$x + $h}]
+            rect metal4 [expr {$ox - 0.99}] [expr {$ymp}] [expr {$ox - 0.47}] [expr {$oy - $offsize / 2.0 + 0.5}]
+            exitnear top $cpb [g [expr {$ox + $h - 0.26}]] [expr {$oy + $offsize / 2.0}]
+            lappend fixed($cpt) [expr {$ox - 0.73}]
+            set x [expr {$x + $offw}]
+            continue
+        }
+        set top [expr {$kind eq "Cn" ? $cnt : $cpt}]
+        set bottom [expr {$kind eq "Cn" ? $cnb : $cpb}]
+        set yc [expr {$yfix + $fixpitch}]
+        place sky130_fd_pr__cap_mim_m3_1 fix[incr count] $x [expr {$yc + $fixpitch / 2.0 - ($fixsize + 0.4) / 2.0}] \
+            w $fixsize l $fixsize nx 1 ny 2 tconnect 1 bconnect 1
+        set ox [expr {$x + $hx}]
+        set xt [g [expr {$ox - 0.73}]]
+        exitnear top $bottom [g [expr {$ox + $hx - 0.26}]] [expr {$yfix + 2 * $fixpitch}]
+        if {$kind eq "Cp"} {
+            rect metal4 [expr {$xt - 0.26}] $ymp [expr {$xt + 0.26}] $yfix
+        } else {
+            lappend fixcn [list $top $ox [expr {$yc - $fixpitch / 2.0}]]
+            set fixcnx($bottom) $ox
+        }
+        lappend fixed($top) $xt
+        set x [expr {$x + $colw}]
+        set last($top) $xt
+    }
 }
 
-# Tracks, each port's reaching out to a label at the left end
-set ports {VGP VGN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS}
-foreach net $nets {
-    set yt [dict get $row $net]
-    set xs [dict get $span $net]
-    set x0 [tcl::mathfunc::min {*}$xs]
-    set x1 [tcl::mathfunc::max {*}$xs]
-    if {[lsearch -exact $ports $net] >= 0} { set x0 -3.0 }
-    rect metal3 [expr {$x0 - 0.25}] [expr {$yt - 0.2}] [expr {$x1 + 0.25}] [expr {$yt + 0.2}]
+# Midpoints and network outputs reach the top channel on the innermost plate straps
+foreach net {MP OUTP MN OUTN} { exitnear top $net $last($net) [expr {$yfix + 2 * $fixpitch}] }
+
+# Bank array below the buses: 48 columns a half between dummy columns, 32 rows, a ring of
+# dummy strips; Q banks of their own unit outside the ring
+set unit(4.46) [cellof sky130_fd_pr__cap_mim_m3_1 w 4.46 l 4.46 nx 1 ny 1]
+set unit(3.39) [cellof sky130_fd_pr__cap_mim_m3_1 w 3.39 l 3.39 nx 1 ny 1]
+set px 7.52
+set py 6.06
+set rows 32
+set yarr [expr {$yop - 0.8 - 1.5 - 4.86 - 1.2 - 2.43 - ($rows - 1) * $py}]
+set xarr [expr {$centre - 48.5 * $px}]
+set lanes [expr {$yarr - $py - 2.43 - 1.5}]
+set shield(low) [expr {$yarr - $py}]
+set shield(high) [expr {$yarr + $rows * $py}]
+channel bar 0.7
+
+proc halfcolumns {cnt cnb cpt cpb} {
+    set cols {}
+    foreach bit {8 7 6 5} {
+        for {set i 0} {$i < (1 << ($bit - 5))} {incr i} {
+            lappend cols [list [list [list $cpt $cpb$bit 32]] 0] [list [list [list $cnt $cnb$bit 32]] 0] \
+                [list [list [list $cpt $cpb$bit 32]] 0]
+        }
+    }
+    return [concat $cols [smallcolumns $cnt $cnb $cpt $cpb 1 2]]
 }
+
+proc smallcolumns {cnt cnb cpt cpb cnspare cpspare} {
+    set cn {}
+    set cp {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend cn [list $cnt $cnb$k [expr {1 << $k}]]
+        lappend cp [list $cpt $cpb$k [expr {2 << $k}]]
+    }
+    lappend cn [list $cnt ${cnb}4 16]
+    list [list [list [list $cpt ${cpb}4 32]] 0] [list $cn $cnspare] [list $cp $cpspare]
+}
+
+foreach side {P N} {
+    if {$side eq "P"} {
+        set cols [halfcolumns OUTP CFNP MP CFPP]
+        set qcols [smallcolumns OUTP CQNP MP CQPP 0 0]
+        set j 1
+        set step 1
+        set qx [expr {$xarr - 3.16 - 3.0 - 2.625 - 2 * 6.45}]
+        set qstep 6.45
+    } else {
+        set cols [halfcolumns OUTN CFNN MN CFPN]
+        set qcols [smallcolumns OUTN CQNN MN CQPN 0 0]
+        set j 96
+        set step -1
+        set qx [expr {$xarr + 97 * $px + 3.16 + 3.0 + 2.625 + 2 * 6.45}]
+        set qstep -6.45
+    }
+    foreach col $cols {
+        bankcol 4.46 [expr {$xarr + $j * $px}] $yarr {*}$col
+        incr j $step
+    }
+    set yq [expr {$yarr + ($rows - 1) * $py + 2.43 - 1.895 - ($rows - 1) * 4.99}]
+    foreach col $qcols {
+        bankcol 3.39 $qx $yq {*}$col
+        set qx [expr {$qx + $qstep}]
+    }
+}
+
+# Dummy ring: strips along the top and bottom rows and down both end columns, tied in metal4
+set span [expr {97 * $px + 6.32}]
+set n 23
+set stripw [expr {floor((($span - ($n - 1) * 1.2) / $n - 1.86) * 100) / 100.0}]
+set gapx [expr {($span - $n * ($stripw + 1.86)) / ($n - 1)}]
+foreach yrow [list [expr {$yarr - $py}] [expr {$yarr + $rows * $py}]] {
+    for {set i 0} {$i < $n} {incr i} {
+        strip $stripw 4.46 [expr {$xarr - 3.16 + $i * ($stripw + 1.86 + $gapx)}] [expr {$yrow - 2.43}]
+    }
+    rect metal4 [expr {$xarr - 2.56}] [expr {$yrow - 0.25}] [expr {$xarr + 97 * $px + 3.14}] [expr {$yrow + 0.25}]
+}
+set stripl [expr {floor((($rows * $py - 1.2 - 6 * 1.2) / 7 - 0.4) * 100) / 100.0}]
+set gapy [expr {($rows * $py - 1.2 - 7 * ($stripl + 0.4)) / 6}]
+foreach xcol [list $xarr [expr {$xarr + 97 * $px}]] {
+    for {set i 0} {$i < 7} {incr i} {
+        strip 4.46 $stripl [expr {$xcol - 3.16}] [expr {$yarr - 2.43 + $i * ($stripl + 0.4 + $gapy)}]
+    }
+    rect metal4 [expr {$xcol - 2.56}] [expr {$yarr - $py}] [expr {$xcol - 2.06}] [expr {$yarr + $rows * $py}]
+}
+
+# Shield combs: the Cp ones to the side verticals, the Cn ones up to a fixed Cn bottom plate
+foreach key [array names comb] {
+    lassign [split $key ,] vg end
+    set x0 [tcl::mathfunc::min {*}$comb($key)]
+    set x1 [tcl::mathfunc::max {*}$comb($key)]
+    set yb $shield($end)
+    rect metal1 $x0 [expr {$yb - 0.5}] $x1 [expr {$yb + 0.5}]
+    if {$end eq "high"} {
+        set xf [expr {$fixcnx($vg) + $hx - 1.1}]
+        set x0 [expr {min($x0, $xf - 0.5)}]
+        set x1 [expr {max($x1, $xf + 0.5)}]
+        rect metal1 $x0 [expr {$yb - 0.5}] $x1 [expr {$yb + 0.5}]
+        rect metal1 [expr {$xf - 0.3}] $yb [expr {$xf + 0.3}] [expr {$yfix + 1.2}]
+        stack $xf [expr {$yfix + 1.2}] 1 3
+    } else {
+        set lowcomb($vg) [list $x0 $x1 $yb]
+    }
+}
+
+# Top plates up to the buses on metal5
+proc via4 {x y} { rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}] }
+foreach t $tops {
+    lassign $t net xt yt
+    via4 $xt $yt
+    via4 $xt $bus($net)
+    rect metal5 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$xt + 0.8}] [expr {$bus($net) + 0.8}]
+    lappend fixed($net) $xt
+}
+
+# Fixed Cn plates down to their buses, clear of the midpoint lines that pass between the buses
+foreach f $fixcn {
+    lassign $f net ox yb
+    set xv ""
+    for {set k 0} {$k < 260 && $xv eq ""} {incr k} {
+        set xtry [g [expr {$ox - 0.73 + ($k % 2 ? 1 : -1) * ($k / 2) * 0.1}]]
+        set clear 1
+        foreach t $tops { if {abs([lindex $t 1] - $xtry) < 3.3} { set clear 0; break } }
+        if {$clear} { set xv $xtry }
+    }
+    via4 $xv $yb
+    via4 $xv $bus($net)
+    rect metal5 [expr {$xv - 0.8}] [expr {$bus($net) - 0.8}] [expr {$xv + 0.8}] [expr {$yb + 0.8}]
+    lappend fixed($net) $xv
+}
+foreach net {OUTP MP OUTN MN} {
+    rect metal4 [expr {[tcl::mathfunc::min {*}$fixed($net)] - 0.8}] [expr {$bus($net) - 0.8}] \
+        [expr {[tcl::mathfunc::max {*}$fixed($net)] + 0.8}] [expr {$bus($net) + 0.8}]
+}
+
+# Bank switches in one row under their groups, rings abutting where they crowd
+set ytop [expr {$lanes - 0.9 - 2.0 - 16 * 1.2 - 3.0}]
+set ybottom [expr {$ytop - 256 - 1.31 - 1.5}]
+channel code 0.85
+set home [dict create]
+foreach e $exits(bar) { dict lappend home [lindex $e 0] [lindex $e 1] }
+set plan {}
+foreach {side cn cp vgn vgp} {P NP PP VGN VGP N NN PN VGP VGN} {
+    for {set k 0} {$k < 9} {incr k} {
+        lappend plan [list CF$cn$k $vgn FTB$k [expr {1 << $k}]] [list CF$cp$k $vgp FTB$k [expr {2 << $k}]]
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        lappend plan [list CQ$cn$k $vgn QT$k [expr {1 << $k}]] [list CQ$cp$k $vgp QTB$k [expr {2 << $k}]]
+    }
+}
+set placed {}
+foreach p $plan {
+    set xs [dict get $home [lindex $p 0]]
+    lappend placed [concat $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+}
+set placed [lsort -real -index 4 $placed]
+set right -1e9
+set first ""
+foreach p $placed {
+    lassign $p cf vg gate units xh
+    set nf [expr {$units > 256 ? 2 : 1}]
+    set width [expr {$nf == 1 ? 1.78 : 2.42}]
+    set xs [expr {max($xh - $width / 2.0, $right + 0.5)}]
+
+    # move on until the drain clears every lane
+    while 1 {
+        set xd [expr {$xs + $width / 2.0 + ($nf == 1 ? 0.32 : 0)}]
+        set clear 1
+        foreach u $used(bar) { if {abs($u - $xd) < 0.7} { set clear 0; break } }
+        if {$clear} break
+        set xs [g [expr {$xs + 0.05}]]
+    }
+    if {$first eq ""} { set first $xs }
+    # close the well across a gap narrower than the well spacing
+    if {$first ne $xs && $xs - $right < 1.9} {
+        rect nwell [expr {$right - 0.1}] [expr {$ytop - min($units / $nf, $height) - 1.31 - 0.265}] [expr {$xs + 0.1}] [expr {$ytop + 0.265}]
+    }
+    set right [bankswitch $xs [expr {$units / $nf}] $nf $vg $cf $gate]
+    set height [expr {$units / $nf}]
+}
+set switchleft $first
+set switchright $right
+
+# Code inverters and the channel above them
+set y [expr {$ybottom - 2.0 - 32 * 1.2 - 6.0}]
+set x [expr {$centre - 120.0}]
+set ch code
+for {set k 0} {$k < 9} {incr k} { inverter ftinv$k FT$k FTB$k }
+for {set k 0} {$k < 5} {incr k} { inverter qtinv$k QT$k QTB$k }
+
+# Supplies and virtual grounds down both sides
+set left [expr {min($switchleft, $xarr - 30, $centre - 1.5 - $halfw) - 6.0}]
+set right [expr {max($switchright, $xarr + 97 * $px + 30, $centre + 1.5 + $halfw) + 6.0}]
+set ymid [expr {$yarr}]
+foreach {net xs} [list VGP $left VDD [expr {$left + 2.0}] VSS [expr {$right - 2.0}] VGN $right] {
+    exitnear top $net $xs $ymid
+    exitnear code $net $xs $ymid
+    set vertical($net) $xs
+}
+foreach vg {VGP VGN} {
+    lassign $lowcomb($vg) x0 x1 yb
+    rect metal1 [expr {min($x0, $vertical($vg))}] [expr {$yb - 0.5}] [expr {max($x1, $vertical($vg))}] [expr {$yb + 0.5}]
+    stack $vertical($vg) $yb 1 4
+}
+rect metal1 $vertical(VDD) [expr {$ytop - 0.115}] $switchright [expr {$ytop + 0.115}]
+stack $vertical(VDD) $ytop 1 4
+rect metal4 [expr {$xarr + 97 * $px}] [expr {$yarr - $py - 0.25}] [expr {$vertical(VSS) + 0.2}] [expr {$yarr - $py + 0.25}]
+
+# Channels
+puts "levels: yfix $yfix ymp $ymp yop $yop yarr $yarr lanes $lanes ytop $ytop ybottom $ybottom xarr $xarr"
+set rowtop [tracks top -3.0 -1 {VDD VSS IB TEST TESTB VCM OAP OAN OUTP MP VGP VGN MN OUTN} \
+    {VGP VGN OAP OAN OUTP OUTN TEST VCM IB VDD VSS}]
+set rowbar [tracks bar [expr {$lanes - 2.9}] -1 {} {} 1]
+set order {VGP VGN}
+for {set k 0} {$k < 9} {incr k} { lappend order FTB$k }
+for {set k 0} {$k < 5} {incr k} { lappend order QT$k QTB$k }
+for {set k 0} {$k < 9} {incr k} { lappend order FT$k }
+lappend order VDD VSS
+set rowcode [tracks code [expr {$ybottom - 2.0}] -1 $order {} 1]
+
+# Ports, labelled on their tracks
+set ports {VGP VGN OAP OAN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS}
 foreach net $ports {
-    set yt [dict get $row $net]
-    box [g -2.8]um [g $yt]um [g -2.8]um [g $yt]um
+    set where [expr {[dict exists $rowtop $net] ? "top" : "code"}]
+    set yt [dict get [expr {$where eq "top" ? $rowtop : $rowcode}] $net]
+    set xs {}
+    foreach e $exits($where) { if {[lindex $e 0] eq $net} { lappend xs [lindex $e 1] } }
+    set xl [expr {[tcl::mathfunc::min {*}$xs] + 0.1}]
+    box [g $xl]um [g $yt]um [g $xl]um [g $yt]um
     label $net c metal3
     port make
 }
 
 # Write the layout
-puts "resonator: [llength $exits] exits, [llength $nets] tracks, [format %.1f $right] x [format %.1f [expr {$base + 1.2 * [llength $nets]}]] um"
+puts "resonator: [llength $exits(top)] + [llength $exits(bar)] + [llength $exits(code)] exits"
 gds write build/resonator.gds
 quit -noprompt
