@@ -88,7 +88,7 @@ proc exitnear {name net x y} {
 # Tracks from y0 on, 1.2 um apart in direction dir, nets in the order given. With pack, a
 # net takes the first level that its span leaves free. A net with one exit gets a track
 # only if keep names it. Returns the height of each net's track.
-proc tracks {name y0 dir order {keep {}} {pack 0}} {
+proc tracks {name y0 dir order {keep {}} {pack 0} {pitch 1.2}} {
     set span [dict create]
     foreach e $::exits($name) {
         lassign $e net x y
@@ -115,7 +115,7 @@ proc tracks {name y0 dir order {keep {}} {pack 0}} {
         }
         if {$level == [llength $levels]} { lappend levels {} }
         lset levels $level [concat [lindex $levels $level] [list [list $x0 $x1]]]
-        dict set row $net [expr {$y0 + $dir * 1.2 * $level}]
+        dict set row $net [expr {$y0 + $dir * $pitch * $level}]
     }
     foreach e $::exits($name) {
         lassign $e net xe ye
@@ -274,6 +274,89 @@ proc mos {name device w l nf strips gates body {top ""}} {
                 rect metal1 [expr {$xf - 0.18}] [expr {$oy + $side * $gy - 0.13}] [expr {$xf + 0.18}] [expr {$oy + $side * $gy + 0.13}]
             }
         }
+    }
+    advance $right
+}
+
+# Input pair as D A A B B B B A A D on shared strips, gates contacted at both ends: the A
+# gates reach metal2 straps over the finger ends along metal1 on the poly, the B gates a
+# metal2 strap through their pads. Wide fingers contacted at one end only would add some
+# 1.3 nV/rtHz of gate resistance noise at each input.
+proc pair {name w l a b tail xp xn body} {
+    set x $::x
+    set ch $::ch
+    lassign [place sky130_fd_pr__nfet_01v8_lvt $name $x $::y w $w l $l nf 10 guard 1 topc 1 botc 1 viagb 100] ox oy width height
+    set pitch [expr {$l + 0.29}]
+    set gy [expr {$w / 2.0 + 0.275}]
+    set strips [list $tail $tail $xp $tail $xn $tail $xn $tail $xp $tail $tail]
+    set gates [list $tail $a $a $b $b $b $b $a $a $tail]
+    set column {}
+    for {set j 0} {$j <= 10} {incr j} { lappend column [expr {$ox + ($j - 5) * $pitch}] }
+    set right [expr {$x + $width}]
+
+    # body tie from the lower side of the ring
+    set xb [free $ch [expr {$x + 0.3}]]
+    rect metal1 [expr {$x + 0.2}] [expr {$::y - 0.115}] [expr {$xb + 0.2}] [expr {$::y + 0.115}]
+    stack $xb $::y 1 4
+    reach $ch $body $xb $::y
+
+    # source and drain straps across the middle of the fingers
+    set k 0
+    foreach net [list $tail $xp $xn] {
+        set y [expr {$oy + 0.6 * ($k - 1)}]
+        set xs {}
+        foreach xj $column net2 $strips {
+            if {$net2 ne $net} continue
+            lappend xs $xj
+            rect metal1 [expr {$xj - 0.16}] [expr {$y - 0.13}] [expr {$xj + 0.16}] [expr {$y + 0.13}]
+            rect via1 [expr {$xj - 0.13}] [expr {$y - 0.13}] [expr {$xj + 0.13}] [expr {$y + 0.13}]
+        }
+        set xe [free $ch [lindex $xs 0]]
+        rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {max([lindex $xs end], $xe) + 0.13}] [expr {$y + 0.16}]
+        stack $xe $y 2 4
+        reach $ch $net $xe $y
+        incr k
+    }
+
+    # dummy gates to their outer strips
+    foreach f {0 9} j {0 10} {
+        set xf [expr {$ox + ($f - 4.5) * $pitch}]
+        set xc [lindex $column $j]
+        rect metal1 [expr {min($xc, $xf) - 0.115}] [expr {$oy + $w / 2.0 - 0.3}] [expr {max($xc, $xf) + 0.115}] [expr {$oy + $gy + 0.115}]
+    }
+
+    # gate straps at both ends, joined beside the device
+    set xl [expr {[lindex $column 0] - 0.7}]
+    set xr [expr {[lindex $column end] + 0.7}]
+    foreach side {-1 1} {
+        set yp [expr {$oy + $side * $gy}]
+        set yi [expr {$oy + $side * ($w / 2.0 - 0.3)}]
+        set xas {}
+        set xbs {}
+        for {set f 1} {$f < 9} {incr f} {
+            set xf [expr {$ox + ($f - 4.5) * $pitch}]
+            if {[lindex $gates $f] eq $a} {
+                rect metal1 [expr {$xf - 0.1}] [expr {min($yp, $yi)}] [expr {$xf + 0.1}] [expr {max($yp, $yi)}]
+                rect metal1 [expr {$xf - 0.13}] [expr {$yi - 0.16}] [expr {$xf + 0.13}] [expr {$yi + 0.16}]
+                rect via1 [expr {$xf - 0.13}] [expr {$yi - 0.13}] [expr {$xf + 0.13}] [expr {$yi + 0.13}]
+                lappend xas $xf
+            } else {
+                rect metal1 [expr {$xf - 0.18}] [expr {$yp - 0.13}] [expr {$xf + 0.18}] [expr {$yp + 0.13}]
+                rect via1 [expr {$xf - 0.13}] [expr {$yp - 0.13}] [expr {$xf + 0.13}] [expr {$yp + 0.13}]
+                lappend xbs $xf
+            }
+        }
+        rect metal2 [expr {$xl - 0.13}] [expr {$yi - 0.16}] [expr {[lindex $xas end] + 0.16}] [expr {$yi + 0.16}]
+        rect metal2 [expr {[lindex $xbs 0] - 0.16}] [expr {$yp - 0.16}] [expr {$xr + 0.13}] [expr {$yp + 0.16}]
+    }
+    rect metal2 [expr {$xl - 0.13}] [expr {$oy - $w / 2.0 + 0.3 - 0.16}] [expr {$xl + 0.13}] [expr {$oy + $w / 2.0 - 0.3 + 0.16}]
+    rect metal2 [expr {$xr - 0.13}] [expr {$oy - $gy - 0.16}] [expr {$xr + 0.13}] [expr {$oy + $gy + 0.16}]
+    foreach net [list $a $b] xs [list $xl $xr] ys [list [expr {$oy - $w / 2.0 + 0.3}] [expr {$oy - $gy}]] {
+        set xe [free $ch [expr {$xs + 0.6}]]
+        rect metal2 $xs [expr {$ys - 0.16}] $xe [expr {$ys + 0.16}]
+        stack $xe $ys 2 4
+        reach $ch $net $xe $ys
+        set right [expr {max($right, $xe + 0.4)}]
     }
     advance $right
 }
@@ -481,8 +564,7 @@ set x 0
 set y 0
 mos ota_b nfet_01v8 8 2 1 {IB VSS} {IB} VSS
 mos ota_t nfet_01v8 136 2 1 {TAIL VSS} {IB} VSS
-mos ota_pair nfet_01v8_lvt 48 0.5 10 {TAIL TAIL XP TAIL XN TAIL XN TAIL XP TAIL TAIL} \
-    {TAIL VGP VGP VGN VGN VGN VGN VGP VGP TAIL} VSS VGN
+pair ota_pair 48 0.5 VGP VGN TAIL XP XN VSS
 mos ota_7 nfet_01v8 96 2 1 {OAP VSS} {IB} VSS
 mos ota_8 nfet_01v8 96 2 1 {OAN VSS} {IB} VSS
 mos ota_3 pfet_01v8_lvt 68 0.5 1 {XP SP} {CMC} VDD
@@ -619,7 +701,7 @@ set shield(low) [expr {$yarr - $py}]
 set shield(high) [expr {$yarr + $rows * $py}]
 channel bar 0.7
 
-proc halfcolumns {cnt cnb cpt cpb} {
+proc halfcolumns {cnt cnb cpt cpb reverse} {
     set cols {}
     foreach bit {8 7 6 5} {
         for {set i 0} {$i < (1 << ($bit - 5))} {incr i} {
@@ -627,10 +709,12 @@ proc halfcolumns {cnt cnb cpt cpb} {
                 [list [list [list $cpt $cpb$bit 32]] 0]
         }
     }
-    return [concat $cols [smallcolumns $cnt $cnb $cpt $cpb 1 2]]
+    return [concat $cols [smallcolumns $cnt $cnb $cpt $cpb 1 2 $reverse]]
 }
 
-proc smallcolumns {cnt cnb cpt cpb cnspare cpspare} {
+# Small groups stacked in three columns; reverse puts the highest bit at the bottom, whose lane
+# lies outermost on the N side
+proc smallcolumns {cnt cnb cpt cpb cnspare cpspare reverse} {
     set cn {}
     set cp {}
     for {set k 0} {$k < 4} {incr k} {
@@ -638,20 +722,24 @@ proc smallcolumns {cnt cnb cpt cpb cnspare cpspare} {
         lappend cp [list $cpt $cpb$k [expr {2 << $k}]]
     }
     lappend cn [list $cnt ${cnb}4 16]
+    if {$reverse} {
+        set cn [lreverse $cn]
+        set cp [lreverse $cp]
+    }
     list [list [list [list $cpt ${cpb}4 32]] 0] [list $cn $cnspare] [list $cp $cpspare]
 }
 
 foreach side {P N} {
     if {$side eq "P"} {
-        set cols [halfcolumns OUTP CFNP MP CFPP]
-        set qcols [smallcolumns OUTP CQNP MP CQPP 0 0]
+        set cols [halfcolumns OUTP CFNP MP CFPP 0]
+        set qcols [smallcolumns OUTP CQNP MP CQPP 0 0 0]
         set j 1
         set step 1
         set qx [expr {$xarr - 3.16 - 3.0 - 2.625 - 2 * 6.45}]
         set qstep 6.45
     } else {
-        set cols [halfcolumns OUTN CFNN MN CFPN]
-        set qcols [smallcolumns OUTN CQNN MN CQPN 0 0]
+        set cols [halfcolumns OUTN CFNN MN CFPN 1]
+        set qcols [smallcolumns OUTN CQNN MN CQPN 0 0 1]
         set j 96
         set step -1
         set qx [expr {$xarr + 97 * $px + 3.16 + 3.0 + 2.625 + 2 * 6.45}]
@@ -737,60 +825,78 @@ foreach net {OUTP MP OUTN MN} {
         [expr {[tcl::mathfunc::max {*}$fixed($net)] + 0.8}] [expr {$bus($net) + 0.8}]
 }
 
-# Bank switches in one row under their groups, rings abutting where they crowd
-set ytop [expr {$lanes - 0.9 - 2.0 - 16 * 1.2 - 3.0}]
+# Bank switches in one row below the bar channel, from the middle outwards in bit order, each
+# one outward of the lanes of every lower bit. With the bar tracks ordered by bit, no lane or
+# drain then crosses another group's track. Switches, and the code inverters that sit in the
+# row on the N side, keep 8 um apart, the reach of Magic's coupling.
+set barpitch 8.5
+set codepitch 8.5
+set barlevels 20
+set ytop [expr {$lanes - 0.9 - 2.0 - ($barlevels - 1) * $barpitch - 9.0}]
 set ybottom [expr {$ytop - 256 - 1.31 - 1.5}]
 channel code 0.85
-set home [dict create]
-foreach e $exits(bar) { dict lappend home [lindex $e 0] [lindex $e 1] }
-set plan {}
-foreach {side cn cp vgn vgp} {P NP PP VGN VGP N NN PN VGP VGN} {
+set ch code
+set y [expr {$ybottom + 4.0}]
+foreach {side dir cn cp vgn vgp} [list P -1 NP PP VGN VGP N 1 NN PN VGP VGN] {
+    set plan {}
     for {set k 0} {$k < 9} {incr k} {
-        lappend plan [list CF$cn$k $vgn FTB$k [expr {1 << $k}]] [list CF$cp$k $vgp FTB$k [expr {2 << $k}]]
+        lappend plan [list CF$cn$k $vgn FTB$k [expr {1 << $k}] $k] [list CF$cp$k $vgp FTB$k [expr {2 << $k}] $k]
     }
     for {set k 0} {$k < 5} {incr k} {
-        lappend plan [list CQ$cn$k $vgn QT$k [expr {1 << $k}]] [list CQ$cp$k $vgp QTB$k [expr {2 << $k}]]
+        lappend plan [list CQ$cn$k $vgn QT$k [expr {1 << $k}] [expr {10 + $k}]] [list CQ$cp$k $vgp QTB$k [expr {2 << $k}] [expr {10 + $k}]]
     }
-}
-set placed {}
-foreach p $plan {
-    set xs [dict get $home [lindex $p 0]]
-    lappend placed [concat $p [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
-}
-set placed [lsort -real -index 4 $placed]
-set right -1e9
-set first ""
-foreach p $placed {
-    lassign $p cf vg gate units xh
-    set nf [expr {$units > 256 ? 2 : 1}]
-    set width [expr {$nf == 1 ? 1.78 : 2.42}]
-    set xs [expr {max($xh - $width / 2.0, $right + 0.5)}]
+    set u 2.0
+    foreach p $plan {
+        lassign $p cf vg gate units rank
+        set nf [expr {$units > 256 ? 2 : 1}]
+        set width [expr {$nf == 1 ? 1.78 : 2.42}]
 
-    # move on until the drain clears every lane
-    while 1 {
-        set xd [expr {$xs + $width / 2.0 + ($nf == 1 ? 0.32 : 0)}]
-        set clear 1
-        foreach u $used(bar) { if {abs($u - $xd) < 0.7} { set clear 0; break } }
-        if {$clear} break
-        set xs [g [expr {$xs + 0.05}]]
-    }
-    if {$first eq ""} { set first $xs }
-    # close the well across a gap narrower than the well spacing
-    if {$first ne $xs && $xs - $right < 1.9} {
-        rect nwell [expr {$right - 0.1}] [expr {$ytop - min($units / $nf, $height) - 1.31 - 0.265}] [expr {$xs + 0.1}] [expr {$ytop + 0.265}]
-    }
-    set right [bankswitch $xs [expr {$units / $nf}] $nf $vg $cf $gate]
-    set height [expr {$units / $nf}]
-}
-set switchleft $first
-set switchright $right
+        # outward of every lane of a lower bit
+        foreach e $exits(bar) {
+            lassign $e net xe
+            if {![regexp {^C([FQ])[NP][NP](\d)$} $net -> bank bit]} continue
+            if {$dir * ($xe - $centre) < 0} continue
+            set r [expr {$bank eq "Q" ? 10 + $bit : $bit}]
+            if {$r < $rank && ($bank eq "Q") == ($rank >= 10)} { set u [expr {max($u, $dir * ($xe - $centre) + 3.0)}] }
+        }
 
-# Code inverters and the channel above them
-set y [expr {$ybottom - 2.0 - 32 * 1.2 - 6.0}]
-set x [expr {$centre - 120.0}]
-set ch code
-for {set k 0} {$k < 9} {incr k} { inverter ftinv$k FT$k FTB$k }
-for {set k 0} {$k < 5} {incr k} { inverter qtinv$k QT$k QTB$k }
+        # and clear of the lanes at its drain
+        while 1 {
+            set xs [expr {$dir < 0 ? $centre - $u - $width : $centre + $u}]
+            set xd [expr {$xs + $width / 2.0 + ($nf == 1 ? 0.32 : 0)}]
+            set clear 1
+            foreach e $exits(bar) { if {abs([lindex $e 1] - $xd) < 0.7} { set clear 0; break } }
+            if {$clear} break
+            set u [g [expr {$u + 0.05}]]
+        }
+        bankswitch $xs [expr {$units / $nf}] $nf $vg $cf $gate
+        lappend switches($side) $xs [expr {$xs + $width}]
+        set u [expr {$u + $width + 8.5}]
+
+        # the code inverter of this bit in the gap after its Cp switch
+        if {$side eq "N" && [string match CF$cp* $cf] || $side eq "N" && [string match CQ$cp* $cf]} {
+            set x [expr {$centre + $u}]
+            set k [expr {$rank % 10}]
+            if {$rank < 10} { inverter ftinv$k FT$k FTB$k } else { inverter qtinv$k QT$k QTB$k }
+            set u [expr {$x - $centre + 8.5}]
+        }
+    }
+}
+set switchleft [tcl::mathfunc::min {*}$switches(P)]
+set switchright [tcl::mathfunc::max {*}$switches(N) $x]
+
+# The inverters take VDD from the switch rail above them
+set kept {}
+foreach e $exits(code) {
+    lassign $e net xe ye
+    if {$net eq "VDD"} {
+        rect metal4 [expr {$xe - 0.2}] $ye [expr {$xe + 0.2}] $ytop
+        stack $xe $ytop 1 4
+    } else {
+        lappend kept $e
+    }
+}
+set exits(code) $kept
 
 # Supplies and virtual grounds down both sides
 set left [expr {min($switchleft, $xarr - 30, $centre - 1.5 - $halfw) - 6.0}]
@@ -798,9 +904,10 @@ set right [expr {max($switchright, $xarr + 97 * $px + 30, $centre + 1.5 + $halfw
 set ymid [expr {$yarr}]
 foreach {net xs} [list VGP $left VDD [expr {$left + 2.0}] VSS [expr {$right - 2.0}] VGN $right] {
     exitnear top $net $xs $ymid
-    exitnear code $net $xs $ymid
+    if {$net ne "VDD"} { exitnear code $net $xs $ymid }
     set vertical($net) $xs
 }
+rect metal4 [expr {$vertical(VDD) - 0.2}] $ytop [expr {$vertical(VDD) + 0.2}] $ymid
 foreach vg {VGP VGN} {
     lassign $lowcomb($vg) x0 x1 yb
     rect metal1 [expr {min($x0, $vertical($vg))}] [expr {$yb - 0.5}] [expr {max($x1, $vertical($vg))}] [expr {$yb + 0.5}]
@@ -814,13 +921,15 @@ rect metal4 [expr {$xarr + 97 * $px}] [expr {$yarr - $py - 0.25}] [expr {$vertic
 puts "levels: yfix $yfix ymp $ymp yop $yop yarr $yarr lanes $lanes ytop $ytop ybottom $ybottom xarr $xarr"
 set rowtop [tracks top -3.0 -1 {VDD VSS IB TEST TESTB VCM OAP OAN OUTP MP VGP VGN MN OUTN} \
     {VGP VGN OAP OAN OUTP OUTN TEST VCM IB VDD VSS}]
-set rowbar [tracks bar [expr {$lanes - 2.9}] -1 {} {} 1]
-set order {VGP VGN}
-for {set k 0} {$k < 9} {incr k} { lappend order FTB$k }
+set order {}
+foreach bit {8 7 6 5 4 3 2 1 0} { lappend order CFPP$bit CFPN$bit CFNP$bit CFNN$bit }
+foreach bit {4 3 2 1 0} { lappend order CQPP$bit CQPN$bit CQNP$bit CQNN$bit }
+set rowbar [tracks bar [expr {$lanes - 2.9}] -1 $order {} 1 $barpitch]
+set order {}
+for {set k 0} {$k < 9} {incr k} { lappend order FT$k FTB$k }
 for {set k 0} {$k < 5} {incr k} { lappend order QT$k QTB$k }
-for {set k 0} {$k < 9} {incr k} { lappend order FT$k }
-lappend order VDD VSS
-set rowcode [tracks code [expr {$ybottom - 2.0}] -1 $order {} 1]
+lappend order VGP VGN VSS
+set rowcode [tracks code [expr {$ybottom - 9.0}] -1 $order {} 1 $codepitch]
 
 # Ports, labelled on their tracks
 set ports {VGP VGN OAP OAN OUTP OUTN FT8 FT7 FT6 FT5 FT4 FT3 FT2 FT1 FT0 QT4 QT3 QT2 QT1 QT0 TEST VCM IB VDD VSS}
