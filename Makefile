@@ -18,9 +18,11 @@ test: rtl
 # Drawn resonator, built from its Magic script
 layout: build/resonator.gds
 
+# Magic exits with 0 after a Tcl error, so the log decides, and a stale GDS goes
 build/resonator.gds: layout/resonator.tcl
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/resonator_layout.log
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/resonator_layout.log 2>&1
+	@if grep -q '^Error parsing' build/resonator_layout.log; then grep '^Error parsing' build/resonator_layout.log; rm -f $@; exit 1; fi
 
 # Layout picture for the documents, from the built GDS
 picture: build/resonator.gds

@@ -18,10 +18,10 @@ xrpp OUTP MP VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 xrpn OUTN MN VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=12.36 mult=1
 
 * fixed capacitors from large units, Cp twice Cn's units, and a smaller Cp unit for the damping offset
-xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=8 mult=8
-xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=8 mult=8
-xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=16 mult=16
-xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 m=16 mult=16
+xcnp OUTP VGN sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.33 m=8 mult=8
+xcnn OUTN VGP sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.33 m=8 mult=8
+xcpp MP VGP sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.33 m=16 mult=16
+xcpn MN VGN sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.33 m=16 mult=16
 xcep MP VGP sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 xcen MN VGN sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 

@@ -623,7 +623,7 @@ puts "row: [format %.1f $rowright] um, centre [format %.1f $centre]"
 
 # Fixed Cn and Cp from large units below the top channel: per half, Cp twice Cn's units
 # and interleaved with them, and one smaller Cp unit that sets the damping offset
-set fixsize 28.9
+set fixsize 28.33
 set offsize 19.41
 set nets {}
 foreach e $exits(top) { if {[lsearch -exact $nets [lindex $e 0]] < 0} { lappend nets [lindex $e 0] } }
