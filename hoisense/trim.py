@@ -120,8 +120,15 @@ def trim_resonator(trimmer, setting, which, log=print):
 
     # Recheck the frequency code at the chosen Q code
     final = nearest_neighbour(trimmer, codes(at_code, which, qtrim=qtrim), which)
-    ftrim = getattr(final, f"ftrim{which}")
     fit = trimmer.fit(final, which)
+
+    # A Q code that is barely damped at one frequency code can oscillate at the next; step it down
+    while fit.q <= 0 and qtrim > 0:
+        qtrim -= 1
+        final = nearest_neighbour(trimmer, codes(final, which, qtrim=qtrim), which)
+        fit = trimmer.fit(final, which)
+        log(f"resonator {which}: Q code down to {qtrim}")
+    ftrim = getattr(final, f"ftrim{which}")
     if fit.q <= 0:
         raise trimsearch.TrimRangeError(f"resonator {which} oscillates at its chosen codes (Q = {fit.q:.0f})")
     log(f"resonator {which}: codes F {ftrim} Q {qtrim}, f0 {fit.f0_hz:.0f} Hz, Q {fit.q:.0f}")

@@ -106,3 +106,21 @@ The 5352 MIM unit instances (about 40% of the time) and about 2000 coupling capa
 
 ## Fixed-width model on the OTA's diode resistors
 With the `res_high_po_0p35` model on both the first-stage load resistors and the common-mode diode resistors, ngspice's operating point of the trim landed in a state with XP and XN near 0 V and the outputs at VDD, and the trim failed at tt. The two models give the same resistance at the same length, so the diode resistors xrs12 and xrs13 stay on the generic model, which LVS accepts for the drawn `_0p35` units. Why the solver reached that state is not found yet.
+
+## Wiring capacitors of the second drawing
+The extraction writes a capacitor for every pair of nets that come within Magic's 8 um coupling halo, however small (cthresh 0), and each one is an element of every whole-circuit transient, as a MIM unit is. The bank switches stood in clusters with 0.5 um gaps, their gate and source lines ran 250 um side by side, and the bar and code channels stacked overlapping tracks 1.2 um apart, which gave 1283 of them. The switches now stand 8.5 um apart in bit order from the middle outwards, each outward of the lanes of every lower bit, and the bar and code tracks are ordered by bit, so no lane or gate line crosses another group's track; the code inverters sit in the switch row. That left 986.
+
+## Input pair gates contacted at one end
+Ten fingers of 48 um, each gate contacted at one end only, put about 380 Ohm of gate resistance at each input, some 2.5 nV/rtHz per input that no extracted simulation shows. The A gates now reach metal2 straps over the finger ends along metal1 on the poly and the B gates a strap through their pads, at both ends, which gives about 96 Ohm.
+
+## Switch drains jogged onto their neighbours
+Where a switch drain fell within 0.7 um of a lane, its exit moved along in metal4 and landed on the next drain's pad, and LVS found three switches on one bank node. The switch is now moved until its drain clears every lane, so no exit needs a jog.
+
+## Stale layout after a Tcl error
+Magic exits with 0 when the layout script stops on a Tcl error, so `make layout` passed and the sign-off judged the previous GDS. The rule now fails on `Error parsing` in the log and removes the GDS.
+
+## MIM plates couple outside the device
+Magic reports about 2.4 fF between the plates of each 4.46 um unit (5.7%), and a smaller share for the large units, as wiring capacitance beside the kit's device. It scales with the bank and with the fixed part alike, so the fixed part was derived from trims of the extracted cell and not from the model alone.
+
+## Trim tipped over at its frequency recheck
+At ss_cold the first resonator's highest damped Q code gave Q = 7571, and the recheck of the frequency code then moved to a neighbour at which that Q code oscillates, so the trim stopped with an error. The trim now steps the Q code down until the rechecked setting is damped (code 22, Q = 552 there).
