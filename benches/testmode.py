@@ -19,9 +19,9 @@ KICK_CURRENT = 1.2e-6
 KICK_START = 1e-6
 KICK_WIDTH = 1e-6
 Q_TEST = 31
-# The 343 fixed units act as about 370 once the Q bank and the OTA's shift are added, as the
-# f0 spread of the trim at code 256 shows at all three corners
-FIXED_UNITS = 370
+# The 8 large fixed units hold about 305 bank units at tt (295 to 316 over the corners), and
+# the Q bank and the OTA's shift add about 27, as they did to the earlier 343 fixed units
+FIXED_UNITS = 332
 
 # The oscillation must have grown from the kick to the limiter and hold there over the read window
 MIN_GROWTH = 1.5

@@ -13,5 +13,9 @@ view.load_layout(gds)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 2000, 500)
+
+# Size the picture to the layout, 1200 pixels on its longer side
+box = view.cellview(0).cell.dbbox()
+scale = 1200 / max(box.width(), box.height())
+view.save_image(png, round(box.width() * scale), round(box.height() * scale))
 print(f"wrote {png}")
