@@ -121,17 +121,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The carrier divider counted by 2 or 3 at trtol above 1 or chgtol 1e-13, and every transient paid for trtol=1.
      - major
      - Master-slave NAND-latch flops with delayed transfers, and a latch whose reset gate takes the inverted input. The comparator still needs trtol=1 (DR24).
-     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot.
+     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped; no run at trtol 3 or below did.
    * - DR23
      - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
      - major
      - Bank switches as one PMOS each, trim operating points from nodesets, and a test-mode run in under half its limit.
-     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40.
+     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient costs 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half.
    * - DR24
      - At the default truncation tolerance 10 of 48 comparator decisions went against inputs of up to 85 mV, because a 0.3 ns step crossed the StrongARM's regeneration.
      - major
-     - Whole-circuit transients stay at trtol=1.
-     - 48-cycle run at tt: no wrong decision at trtol 1, 10 at the default tolerance.
+     - Whole-circuit transients run at trtol=3, and the clock has a corner at the middle of each ramp, so ngspice restarts with a short step just before the comparator switches.
+     - 48-cycle run at tt: 10 wrong decisions at the default tolerance. With the latch started in a defined state, trtol 3 gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and none against an input above 2 mV over 256 cycles at ss_cold, while trtol 4 decides against 26 mV at ss_cold.
    * - DR25
      - The drawn resonator's analog configuration must not hold the undrawn bias, carrier, comparator or DAC, or its row fails as "no layout" whatever f0 is.
      - blocker

@@ -11,9 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
 FIRST_EDGE = 250e-9
-# The StrongARM regenerates in a few tens of ps. At ngspice's default truncation tolerance a
-# 0.3 ns step through a clock edge let Newton settle it on the wrong side, for inputs up to 85 mV.
-TRANSIENT_OPTIONS = ".options klu trtol=1"
+# The StrongARM regenerates in a few tens of ps, and a step through its regeneration lets Newton
+# settle it on the wrong side: for inputs up to 160 mV at the default trtol of 7, and 26 mV at
+# ss_cold at trtol 4. With the clock's mid-ramp corners (dut), trtol 3 gives the decisions of
+# trtol 1 at every corner.
+TRANSIENT_OPTIONS = ".options klu trtol=3"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
 
@@ -99,7 +101,11 @@ def dut(setting, vdd, clock=True, reset_release=None):
         "* clock, reset and mode",
     ]
     if clock:
-        lines.append(f"vclock clock 0 pulse(0 {vdd} {FIRST_EDGE - 1e-9} 2n 2n 248n {PERIOD})")
+        # The same 2 ns ramps from two sources in series, so that each ramp has a corner at its middle.
+        # ngspice restarts there with a short first-order step just before the clock buffers switch,
+        # instead of finding that step by rejection, which saves a tenth of the iterations.
+        lines.append(f"vclock clock clockmid pulse(0 {vdd / 2} {FIRST_EDGE - 1e-9} 1n 1n 249n {PERIOD})")
+        lines.append(f"vclockmid clockmid 0 pulse(0 {vdd / 2} {FIRST_EDGE} 1n 1n 249n {PERIOD})")
     else:
         # CLK held high keeps every RZ cell in its balanced zero phase
         lines.append(f"vclock clock 0 {vdd}")

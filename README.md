@@ -129,7 +129,7 @@ bash scripts/setup.sh && make check
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
 | `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
 
-Every whole-circuit transient runs at trtol=1. At ngspice's default truncation tolerance a step through a clock edge crosses the StrongARM's regeneration, and the comparator then decides against inputs of up to 85 mV.
+Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input: up to 85 mV at ngspice's default truncation tolerance, and 26 mV at ss_cold at trtol 4. The test-mode bench stays at trtol=1, where its XSPICE counter puts it.
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 
@@ -145,9 +145,22 @@ The drawn cell is not yet good enough to replace the schematic in the whole-circ
 
 ## Simulation cost
 
-Every figure here is from the schematic at tt, measured side by side with the landed commit 853b8cc on the same busy machine, because machines differ.
+Every figure here is from the schematic, measured side by side with a landed commit on the same busy machine, because machines differ. Against e452ca5:
 
-| Quantity | 853b8cc | Now | Ratio |
+| Quantity | e452ca5 | Now | Ratio |
+|---|---|---|---|
+| CPU of a 48-cycle whole-circuit transient at tt, ngspice analysis time | 136 s | 96 s | 0.70 |
+| The same at ss_cold and ff_hot | 134 s, 107 s | 93 s, 77 s | 0.69, 0.72 |
+| Newton iterations of that transient at tt | 56046 | 36327 | 0.65 |
+| Accepted and rejected time points at tt | 10307, 2957 | 7336, 1525 | |
+| Wall time of the 256-cycle `imbalance` transient at tt, -0.9 pF | 586 s | 428 s | 0.73 |
+| Wall time of the 835-cycle `testmode` transient at tt, still at trtol=1 | 1700 s | 1538 s | 0.90 |
+
+The gain comes from trtol=3 and the corner at each mid-ramp of the clock (`doc/failures.md`). At -0.9 pF the imbalance bench read -0.8993 pF before and -0.8999 pF after, and the test-mode bench read COUNT 275 in both. The aim of half the landed commit's CPU a cycle is still not met. Most time points lie within 2 ns of a clock edge, and the carrier driver alone, or the comparator with the DAC alone, already needs three quarters of the whole circuit's points. A looser tolerance meets three limits: wrong comparator decisions from trtol 4, a carrier latch that flips while closed at trtol 7, and resonator drift of 8 mV in 48 cycles at trtol 7.
+
+An earlier comparison against 853b8cc, at tt:
+
+| Quantity | 853b8cc | After | Ratio |
 |---|---|---|---|
 | CPU of the 48-cycle `power` deck, ngspice analysis time | 223 s | 205 s | 0.92 |
 | Newton iterations of that transient | 49115 | 55579 | 1.13 |
@@ -157,7 +170,7 @@ Every figure here is from the schematic at tt, measured side by side with the la
 
 (1) The 158 s come from a side-by-side imbalance run before the OTA rework, the 18 to 25 s from the six imbalance runs of the clean-clone CI run.
 
-A whole-circuit clock cycle therefore costs about 4 s of CPU on a busy machine, and the aim of half the landed commit's CPU a cycle is not met. The bank switches are now one PMOS each, which makes an iteration cheaper, but the new carrier flops and the reworked OTA take more iterations, and every transient must stay at trtol=1 for the comparator.
+At that commit a whole-circuit clock cycle cost about 4 s of CPU on a busy machine. The bank switches became one PMOS each, which makes an iteration cheaper, but the new carrier flops and the reworked OTA took more iterations.
 
 ## Documents
 

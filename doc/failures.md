@@ -106,3 +106,12 @@ The 5352 MIM unit instances (about 40% of the time) and about 2000 coupling capa
 
 ## Fixed-width model on the OTA's diode resistors
 With the `res_high_po_0p35` model on both the first-stage load resistors and the common-mode diode resistors, ngspice's operating point of the trim landed in a state with XP and XN near 0 V and the outputs at VDD, and the trim failed at tt. The two models give the same resistance at the same length, so the diode resistors xrs12 and xrs13 stay on the generic model, which LVS accepts for the drawn `_0p35` units. Why the solver reached that state is not found yet.
+
+## Comparator decisions above trtol 3
+Looser truncation tolerances were tried to cut the cost of a clock cycle. Every rejected time point was a truncation rejection (itl4 30 instead of 10 changed no iteration), and the comparator limits the tolerance first: even with the clock corner below, a 48-cycle run at ss_cold decided against a 26 mV input at trtol 4, and the tt run against 7 mV at trtol 5. The analog path alone, with the decisions replayed from a source, stayed within 0.5 mV of trtol 1 at trtol 3 and drifted 8 mV in 48 cycles at trtol 7. The clock now comes from two sources in series, which gives the same ramps with a corner at each midpoint, so ngspice restarts with a short first-order step just before the comparator switches, and the transients run at trtol 3. With the latch started in a defined state (see below), this gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and no decision against an input above 2 mV over 256 cycles at ss_cold. Gear integration took more iterations than the trapezoidal rule at every tolerance tried, and xmu below 0.5 damped the resonators enough to move the comparator input by 34 to 89 mV within 33 cycles.
+
+## Carrier latch flipped while closed at trtol 7
+Two of eight trtol-7 runs at tt lost or gained a CAR step. In one, the second flop's master latch, closed, changed state when its D input fell within one 5 ns step, while its S and R stayed high, so a closed latch is not safe against a step that spans its input's edge. The transients run at trtol 3, where CAR divided by exactly four in every run.
+
+## First decision taken from a metastable latch
+The operating point leaves the comparator's SR latch at its symmetric solution, LQ and LQB at 0.84 V and D at 1.28 V, and the first rising edge comes before the carrier has moved. The first decision is therefore taken at zero input and falls the way numerical noise pushes it, and every later bit follows: gear integration, trtol 3 and the mid-ramp clock corner each turned it over. At trtol 7 the StrongARM stayed undecided through the whole first evaluation and resolved while precharging, and the latch took that late decision. An initial condition on the latch gives the first decision a 0.28 V input from the DAC at tt and makes a run repeatable across tolerances. It is not in the benches yet, because it changes the bits of every transient.
