@@ -128,13 +128,19 @@ def deck(title, body, control, top=True):
     return "\n".join([f"* {title}", *includes] + body + [".control", *control, ".endc", ".end", ""])
 
 
+def single_thread(folder):
+    """One thread for every ngspice run in this folder, set before any deck is read."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+
 def run(text, name):
     """Run one deck in the bench's folder; raise on any ngspice error."""
     _, _, folder, _ = signoff_files()
     folder.mkdir(parents=True, exist_ok=True)
+    single_thread(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=5400)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERRORS.search(log):
@@ -149,6 +155,7 @@ class Session:
     def __init__(self, text, name):
         _, _, folder, _ = signoff_files()
         folder.mkdir(parents=True, exist_ok=True)
+        single_thread(folder)
         self.folder = folder
         self.name = name
         (folder / f"{name}.sp").write_text(text)
