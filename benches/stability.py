@@ -80,11 +80,14 @@ def loop_control(stage, mode, first):
     ]
 
 
-def margins(setting, vdd, name):
+def circuit(setting, vdd):
+    return CIRCUIT.format(vdd=vdd, codes="\n".join(spice.all_code_sources(setting, vdd)),
+                          pins1=" ".join(spice.code_pins(1)), pins2=" ".join(spice.code_pins(2)))
+
+
+def margins(setting, vdd, name, nodesets):
     """Phase margin of each loop at one set of codes."""
     header, netlist, folder, _ = spice.signoff_files()
-    circuit = CIRCUIT.format(vdd=vdd, codes="\n".join(spice.all_code_sources(setting, vdd)),
-                             pins1=" ".join(spice.code_pins(1)), pins2=" ".join(spice.code_pins(2)))
     control = ["op"]
     run_index = 1
     for stage in (1, 2):
@@ -92,7 +95,8 @@ def margins(setting, vdd, name):
             control += loop_control(stage, mode, run_index)
             run_index += 2
     text = "\n".join([f"* OTA loop gain {setting}", f'.include "{header}"', f'.include "{netlist}"',
-                      f'.include "{spice.ROOT}/circuits/resonator.spice"', circuit, ".control", *control, ".endc", ".end", ""])
+                      f'.include "{spice.ROOT}/circuits/resonator.spice"', circuit(setting, vdd), *nodesets,
+                      ".control", *control, ".endc", ".end", ""])
     spice.run(text, name)
 
     result = {}
@@ -123,9 +127,15 @@ def main():
         "qtrim_0": spice.Setting(chosen.ftrim1, 0, chosen.ftrim2, 0),
         "qtrim_31": spice.Setting(chosen.ftrim1, 31, chosen.ftrim2, 31),
     }
+    # Start every operating point from the chosen codes' solution. At ss_cold, -40 C, with both
+    # banks at code 0, the whole circuit's operating point otherwise fails its gmin and source
+    # stepping and lands in a state where one OTA has no loop gain.
+    body = [f'.include "{spice.ROOT}/circuits/resonator.spice"', circuit(chosen, vdd)]
+    nodesets = trim.operating_point(body, "loop_op", top=False)
+
     worst = {}
     for label, setting in settings.items():
-        found = margins(setting, vdd, f"loop_{label}")
+        found = margins(setting, vdd, f"loop_{label}", nodesets)
         print(f"{label} (F {setting.ftrim1}/{setting.ftrim2}, Q {setting.qtrim1}/{setting.qtrim2}): "
               + ", ".join(f"{key} {value.phase_margin_deg:.1f} deg at {value.crossing_hz / 1e6:.1f} MHz" for key, value in found.items()),
               flush=True)

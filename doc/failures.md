@@ -124,3 +124,6 @@ Magic reports about 2.4 fF between the plates of each 4.46 um unit (5.7%), and a
 
 ## Trim tipped over at its frequency recheck
 At ss_cold the first resonator's highest damped Q code gave Q = 7571, and the recheck of the frequency code then moved to a neighbour at which that Q code oscillates, so the trim stopped with an error. The trim now steps the Q code down until the rechecked setting is damped (code 22, Q = 552 there).
+
+## Stability operating point at ss_cold, -40 C
+With the OTA drawn as wide single fingers and the new fixed part, the stability bench's operating point at ss_cold, -40 C, with both banks at code 0 failed its gmin and source stepping and settled with the second OTA out of its loop (cm1 at 42 deg, dm2 never crossing unity). Changing any one OTA device back to its earlier fingers moved the result either way, so the solve was marginal rather than the circuit wrong. The bench now starts every setting's operating point from nodesets of the chosen codes' solution, as the trim does, and reads 85 deg there.
