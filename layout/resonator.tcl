@@ -16,14 +16,13 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc stack {x y lo hi} {
-    set pads {1 {0.16 0.13} 2 {0.14 0.19} 3 {0.25 0.25} 4 {0.2 0.25} 5 {0.8 0.8}}
+    set pads {1 {0.16 0.13} 2 {0.14 0.19} 3 {0.25 0.25} 4 {0.2 0.25}}
     for {set m $lo} {$m <= $hi} {incr m} {
         lassign [dict get $pads $m] hx hy
-        if {$m == 4 && $hi == 5} { set hx 0.6; set hy 0.6 }
         rect metal$m [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
     for {set m $lo} {$m < $hi} {incr m} {
-        set h [lindex {0 0.13 0.14 0.16 0.59} $m]
+        set h [lindex {0 0.13 0.14 0.16} $m]
         rect via$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
 }
@@ -52,8 +51,8 @@ proc copy {cell x y} {
     getcell $cell
 }
 
-# Channels: horizontal metal3 tracks, one level a net, reached by vertical metal4
-# from exits above and below. Exits of one channel keep their x apart.
+# Channels: horizontal metal3 tracks reached by vertical metal4 from exits above and
+# below. Exits of one channel keep their x apart.
 proc channel {name gap} {
     set ::exits($name) {}
     set ::used($name) {}
@@ -618,8 +617,6 @@ mos lim_s nfet_01v8 0.42 0.15 1 {LGL LSK} {TEST} VSS
 mos lim_k nfet_01v8 0.42 8 1 {LSK VSS} {IB} VSS
 mos lim_off pfet_01v8 1 0.15 1 {LGL VDD} {TEST} VDD
 inverter tinv TEST TESTB
-set rowright $x
-puts "row: [format %.1f $rowright] um, centre [format %.1f $centre]"
 
 # Fixed Cn and Cp from large units below the top channel: per half, Cp twice Cn's units
 # and interleaved with them, and one smaller Cp unit that sets the damping offset
@@ -918,7 +915,6 @@ stack $vertical(VDD) $ytop 1 4
 rect metal4 [expr {$xarr + 97 * $px}] [expr {$yarr - $py - 0.25}] [expr {$vertical(VSS) + 0.2}] [expr {$yarr - $py + 0.25}]
 
 # Channels
-puts "levels: yfix $yfix ymp $ymp yop $yop yarr $yarr lanes $lanes ytop $ytop ybottom $ybottom xarr $xarr"
 set rowtop [tracks top -3.0 -1 {VDD VSS IB TEST TESTB VCM OAP OAN OUTP MP VGP VGN MN OUTN} \
     {VGP VGN OAP OAN OUTP OUTN TEST VCM IB VDD VSS}]
 set order {}
