@@ -133,3 +133,6 @@ Two of eight trtol-7 runs at tt lost or gained a CAR step. In one, the second fl
 
 ## First decision taken from a metastable latch
 The operating point leaves the comparator's SR latch at its symmetric solution, LQ and LQB at 0.84 V and D at 1.28 V, and the first rising edge comes before the carrier has moved. The first decision is therefore taken at zero input and falls the way numerical noise pushes it, and every later bit follows: gear integration, trtol 3 and the mid-ramp clock corner each turned it over. At trtol 7 the StrongARM stayed undecided through the whole first evaluation and resolved while precharging, and the latch took that late decision. An initial condition on the latch gives the first decision a 0.28 V input from the DAC at tt and makes a run repeatable across tolerances. It is not in the benches yet, because it changes the bits of every transient.
+
+## Stability operating point at ss_cold, -40 C
+With the OTA drawn as wide single fingers and the new fixed part, the stability bench's operating point at ss_cold, -40 C, with both banks at code 0 failed its gmin and source stepping and settled with the second OTA out of its loop (cm1 at 42 deg, dm2 never crossing unity). Changing any one OTA device back to its earlier fingers moved the result either way, so the solve was marginal rather than the circuit wrong. The bench now starts every setting's operating point from nodesets of the chosen codes' solution, as the trim does, and reads 85 deg there.
