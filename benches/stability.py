@@ -129,7 +129,7 @@ def main():
     # Start every operating point from the chosen codes' solution. At ss_cold, -40 C, with both
     # banks at code 0, the whole circuit's operating point otherwise fails its gmin and source
     # stepping and lands in a state where one OTA has no loop gain.
-    body = [f'.include "{spice.ROOT}/circuits/resonator.spice"', circuit(chosen, vdd)]
+    body = [circuit(chosen, vdd)]
     nodesets = trim.operating_point(body, "loop_op", top=False)
 
     worst = {}
