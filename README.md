@@ -23,7 +23,7 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 - 9-bit frequency bank (binary, scales Cn and Cp together) and 5-bit Q bank (each step adds u to Cp and removes u/2 from Cn) in each resonator.
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
 - 1.62 to 1.98 V, -40 to 125 C, 1.71 mW at 1.8 V (schematic, results table below).
-- First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS.
+- First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS, and simulated from its extracted netlist in every whole-circuit bench.
 
 ## Results
 
@@ -62,6 +62,20 @@ The transistor figures below come from `.ci/run` on a clean clone of commit 1fd1
 
 The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
 
+## Outside the locked corners
+
+The short benches were also run once outside CI, at five crossings of the specification's ranges that the locked corners do not cover, on commit 5dc36f7 with every block from its schematic. Every figure met its limit except at X4, where the divider of the carrier driver miscounted.
+
+| Crossing | Process, supply, temperature, passives | f0 after trim, largest step (%) | Worst phase margin (deg) | Power (mW) | Start-up error (% FS) | CAR period (clocks) |
+|---|---|---|---|---|---|---|
+| X1 | ss, 1.62 V, -40 C, high | +0.026, 0.270 | 81.0 | 1.51 | 1.04 | 4 |
+| X2 | ff, 1.62 V, 125 C, high | -0.042, 0.269 | 77.4 | 1.57 | 0.54 | 4 |
+| X3 | ff, 1.62 V, 125 C, low | +0.054, 0.264 | 65.7 | 1.57 | 0.58 | 4 |
+| X4 | ss, 1.62 V, 125 C, high | +0.081, 0.268 | 76.1 | 1.54 | stopped | 3 or 4 |
+| X5 | ff, 1.98 V, -40 C, low | -0.028, 0.267 | 73.4 | 1.88 | 0.06 | 4 |
+
+At X4 a closed slave latch of the carrier divider flipped on one long time step of the whole-circuit transient, about once in 12 cycles, so the start-up and imbalance benches stopped at the estimator's check of CAR. The carrier driver alone counts four there, and with a 2 ns step limit the start-up run read 0.62% FS and the imbalance 0.29% (-0.9 pF) and 0.01% FS (+0.45 pF), at 1.6 times the CPU of every transient. The case stays open in `signoff/pending` until the divider no longer depends on the step. Imbalance was not run at X1, X3 and X5, and the test-mode and mismatch benches at no crossing.
+
 ## Interface
 
 | Pin | Direction | Function |
@@ -86,7 +100,7 @@ The analog top level is `circuits/hoisense.spice`. The counter is synthesisable 
 
 | Field | Bits | Function |
 |---|---|---|
-| FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 42.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. The LSB is 0.29% of the fixed part of 343 units. |
+| FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 42.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. The fixed part is worth about 305 units at tt (295 to 316 over the corners), so the LSB is about 0.33% of it. |
 | QTRIM1, QTRIM2 | 5 | Q bank. Each step adds 50 fF to Cp and removes 25 fF from Cn, which lowers the damping with little change of f0. Code 0 is damped at every corner and code 31 oscillates. |
 | TEST | 1 | High: DAC parked, carrier held, limiter on, counter running. Low: the limiter is disconnected. |
 
@@ -96,7 +110,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter (`testmode` bench, schematic, in the clean-clone run of 1fd1ab5), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(370 + code) (the 343 fixed units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter (`testmode` bench, schematic, in the clean-clone run of 1fd1ab5), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
 
 ## Tools and commands
 
@@ -135,13 +149,21 @@ The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, c
 
 ## Layout
 
-The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires in one row under a channel of metal3 tracks. `make layout` writes `build/resonator.gds`, which `signoff/resonator.toml` checks with DRC and LVS and extracts. The input pair is one cell of 48 fingers interleaved ABBA with a dummy at each end, Rn and Rp are six interleaved units of one `res_high_po_0p69` resistor with dummies at both ends, and every frequency-bank bit is built from the one 42.5 fF unit. The cell measures 2300 x 509 um (1.17 mm2), most of it MIM units, and its extracted wiring adds 44 pF (figures of `signoff run signoff/resonator.toml` in the clean-clone run of 1fd1ab5).
+The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds`. Every whole-circuit bench of `signoff/hoisense.toml` simulates the cell's extracted netlist in place of its schematic, and `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
+
+- Fixed Cn and Cp are 8 and 16 large MIM units of 28.33 um per side, interleaved Cp Cn Cp, with one 19.41 um unit on each Rp-Cp midpoint.
+- Every frequency-bank bit is built from the one 4.46 um unit. Cp has exactly twice the units of Cn, in Cp Cn Cp columns, so each bit's Cp and Cn share a centroid, and a ring of dummy units tied to VSS surrounds the bank. The Q bank uses its own 3.39 um unit.
+- Each bank column has a metal1 shield on the virtual ground that its switch joins, so the bottom plates of a group that is off load a virtual ground and not a midpoint.
+- The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
+- The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
+
+The cell measures 1022 x 1177 um (1.20 mm2), and its extracted wiring adds 35.0 pF. The extracted netlist holds 3374 MIM units, 131 MOSFETs, 53 resistors and 986 wiring capacitors, against 116 MOSFET instances in the schematic (`signoff run signoff/resonator.toml` on commit 21981b6).
 
 ![Resonator layout](doc/resonator_layout.png)
 
 The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
 
-The drawn cell is not yet good enough to replace the schematic in the whole-circuit benches. Its extracted netlist holds 5352 MIM units, 393 MOSFETs and 2082 wiring capacitors, a first drawing of the same kind cost about six times the schematic's CPU in a transient of the cell bench, the wiring damps the Rp-Cp midpoints so that the trim runs out of Q codes, and at ff_hot the chosen frequency code falls inside the bottom 5% of the bank. These items are listed in `signoff/pending`.
+Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell also costs 1.59 to 1.74 times the schematic's CPU in a whole-circuit transient at tt (three side-by-side 16-cycle runs with equal iteration counts), against an aim of 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units, each a device of its own, set the cost.
 
 ## Simulation cost
 
