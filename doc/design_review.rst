@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. A second reading of the plan and the specification added the cases DR12 to DR14. A review of the first converter's netlists and sign-off run, and of the plan for the drawn resonator, added DR15 to DR28. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run in this project that covers it, with its present result. Results name the bench and corner of the run that gave them, and all transistor figures are from the schematic.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked concrete cases through it. A second reading of the plan and the specification added the cases DR12 to DR14. A review of the first converter's netlists and sign-off run, and of the plan for the drawn resonator, added DR15 to DR28, and the crossed-corner runs and the drawn cell's cost added DR29 to DR31. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run in this project that covers it, with its present result. Results name the bench and corner of the run that gave them, and transistor figures are from the schematic unless they name the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
      - blocker
      - Low-threshold first-stage loads and common-mode diodes with 0.3 V source resistors put CMC at 0.63 V at ss_cold. A long start-up detector and a weak kick keep one operating point at ff_hot and ss_cold.
-     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched.
+     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched. On the extracted cell in the clean-clone run of 6f6a5e2, 36 of 40: four samples found no trim (``signoff/pending``).
    * - DR16
      - Multiplied MOSFETs had ``m`` without ``mult``, so the kit drew one mismatch value with one finger's sigma.
      - major
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The test-mode limiter across the OTA outputs lowered the OTA's gain, added negative damping and let the OTA clip, which set the frequency.
      - major
      - Replica-biased PMOS from each output to the opposite Rp-Cp midpoint add damping through Cp. Its resistors open while TEST is low. The bench runs the tester's procedure (Q code 31, the other resonator at 0, FTRIM1 40 codes off) from a current kick and refuses COUNT unless the swing grows and holds.
-     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3%.
+     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3% On the extracted cell in the clean-clone run of 6f6a5e2: +0.43% (tt) and +0.60% (ff_hot), while at ss_cold the oscillation died out, because Q code 31 gives only Q = -100 there (``signoff/pending``).
    * - DR19
      - The stability bench held FTRIM 256 and QTRIM 12, while the chosen codes reach both ends of the bank.
      - major
@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The chosen frequency codes 10 (ff_hot) and 492 (ss_cold) left about 2% of the range, and drawn wiring only adds capacitance.
      - major
      - A 42.5 fF unit over a fixed part of 343 units. Coupling from an output to its own virtual ground stays damped at Q code 0 up to about 1 pF at ff_hot.
-     - ``trim`` at three corners: chosen codes 472 (ss_cold), 219 (tt) and 45 (ff_hot) on the schematic in the same run, which leaves 39 and 45 codes free at the ends. Coupling from an output to its own virtual ground keeps code 0 damped up to about 1 pF at ff_hot, by hand from Q at code 0 (25). On the extracted cell the codes are 404, 174 and 11, so the bottom margin at ff_hot is missed (``signoff/pending``).
+     - ``trim`` at three corners: chosen codes 472 (ss_cold), 219 (tt) and 45 (ff_hot) on the schematic in the same run, which leaves 39 and 45 codes free at the ends. Coupling from an output to its own virtual ground keeps code 0 damped up to about 1 pF at ff_hot, by hand from Q at code 0 (25). On the second drawing the fixed part is eight large units whose value was set from trims of the extracted cell, and the whole-circuit ``trim`` on the extracted cell chose 444 (ss_cold), 217 (tt) and 63 (ff_hot) in the clean-clone run of 6f6a5e2, which leaves 67 and 63 codes free at the ends against 26 required.
    * - DR21
      - The OTA's input noise was 6.9 nV/rtHz at 500 kHz against 5.
      - minor
@@ -121,34 +121,49 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The carrier divider counted by 2 or 3 at trtol above 1 or chgtol 1e-13, and every transient paid for trtol=1.
      - major
      - Master-slave NAND-latch flops with delayed transfers, and a latch whose reset gate takes the inverted input. The comparator still needs trtol=1 (DR24).
-     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped; no run at trtol 3 or below did.
+     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped, and at trtol 3 the 256-cycle conversion at ff_hot and +0.45 pF lost one step in the clean-clone run of 6f6a5e2, so the transients are back at trtol 1. Outside the locked corners, at ss, 125 C and 1.62 V, the latch flips at trtol 1 too (DR30).
    * - DR23
      - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
      - major
      - Bank switches as one PMOS each, trim operating points from nodesets, and a test-mode run in under half its limit.
-     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient costs 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half.
+     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient cost 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half, and trtol 3 was taken back (DR22).
    * - DR24
      - At the default truncation tolerance 10 of 48 comparator decisions went against inputs of up to 85 mV, because a 0.3 ns step crossed the StrongARM's regeneration.
      - major
-     - Whole-circuit transients run at trtol=3, and the clock has a corner at the middle of each ramp, so ngspice restarts with a short step just before the comparator switches.
+     - Whole-circuit transients stay at trtol=1, and the clock has a corner at the middle of each ramp, so ngspice restarts with a short step just before the comparator switches. trtol 3 was tried and taken back (DR22).
      - 48-cycle run at tt: 10 wrong decisions at the default tolerance. With the latch started in a defined state, trtol 3 gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and none against an input above 2 mV over 256 cycles at ss_cold, while trtol 4 decides against 26 mV at ss_cold.
    * - DR25
      - The drawn resonator's analog configuration must not hold the undrawn bias, carrier, comparator or DAC, or its row fails as "no layout" whatever f0 is.
      - blocker
      - ``signoff/resonator.toml`` has its own trim bench holding two resonator cells, R12, Rin, the bridge and bench sources for IB and VCM.
-     - ``f0_trimmed_drawn``: met on the extracted cell in the same run, -0.045% (tt), +0.036% (ss_cold) and +0.089% (ff_hot), with DRC clean and LVS matched. On the extracted cell the trim needs Q codes 30 and 31, and the ff_hot frequency code is 11, both listed in ``signoff/pending``.
+     - ``f0_trimmed_drawn`` on the second drawing (commit 21981b6): -0.040% (tt), +0.041% (ss_cold) and +0.073% (ff_hot), with DRC clean and LVS matched, at Q codes 19 to 22 of 31.
    * - DR26
      - Once the resonator is drawn, the Miller fault in ``circuits/ota.spice`` no longer reaches the simulation.
      - blocker
-     - The fault moves into the layout script once the whole-circuit benches simulate the drawn cell.
-     - The faults check: the fault still patches the schematic, which every whole-circuit bench simulates, and ``pm_dm_res1`` caught it in the same run.
+     - The whole-circuit benches simulate the extracted cell, and the fault is ``tests/faults/layout_miller_unit.patch``, which draws the positive side with one of its two Miller units; ``make layout`` rebuilds the GDS under the fault.
+     - The faults check of ``signoff/hoisense.toml``. A hand run of ``stability`` at ss_cold under the patch read 54.4 deg (resonator 1) and 48.7 deg (resonator 2) at 125 C, against 65.1 and 59.2 deg without it.
    * - DR27
      - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
      - major
      - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit.
-     - ``bank_step`` at three corners: 0.266 to 0.270% on the schematic in the same run. The extracted cell's steps are not measured yet.
+     - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before).
    * - DR28
      - The mismatch row took f0 from the resonator and the OTA's gain from a separate fixture with its own draws.
      - major
      - The gain is read in place, (V(OUTP1) - V(OUTN1)) / (V(VGP1) - V(VGN1)) at 500 kHz, from the trim's own AC session.
      - ``tests/test_otagain.py``; ``mismatch`` at ss_cold, the same run as DR15.
+   * - DR29
+     - The first extracted cell cost about six times the schematic's CPU, because every finger and every MIM unit is a device of its own.
+     - major
+     - Large units for the fixed Cn and Cp, single wide fingers for the switches and the OTA's large devices, and wiring ordered so that fewer nets couple.
+     - Side by side at tt, 16-cycle whole-circuit transients: 1.59 to 1.74 times the schematic with equal iteration counts, against 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units set the cost (``signoff/pending``).
+   * - DR30
+     - Crossed corners: at ss, 125 C, 1.62 V with resistors and capacitors high, CAR lasted three clocks about once in 12 cycles, and the start-up and imbalance benches stopped.
+     - major
+     - None yet. A closed slave latch of the carrier divider flips on one long step while its delayed input moves; the carrier alone counts four, and a 2 ns step limit removes it at 1.6 times the CPU of every transient.
+     - Runs outside CI at five crossings on commit 5dc36f7 (README, Outside the locked corners). Every other bench met its limits at every crossing, with the lowest phase margin 65.7 deg at ff, 125 C, 1.62 V, resistors and capacitors low. Listed in ``signoff/pending``.
+   * - DR31
+     - The benches' own ngspice decks set no thread count, so each run took about two threads and a busy CI run oversubscribed the cores.
+     - minor
+     - Every bench writes a ``.spiceinit`` with ``set num_threads=1`` into its run folder before ngspice starts.
+     - The clean-clone run of 6f6a5e2, with eight runs on eight cores.

@@ -13,9 +13,9 @@ PERIOD = 500e-9
 FIRST_EDGE = 250e-9
 # The StrongARM regenerates in a few tens of ps, and a step through its regeneration lets Newton
 # settle it on the wrong side: for inputs up to 160 mV at the default trtol of 7, and 26 mV at
-# ss_cold at trtol 4. With the clock's mid-ramp corners (dut), trtol 3 gives the decisions of
-# trtol 1 at every corner.
-TRANSIENT_OPTIONS = ".options klu trtol=3"
+# ss_cold at trtol 4. At trtol 3 a closed carrier latch flipped once in a 256-cycle run at ff_hot,
+# so the transients stay at trtol 1 until the divider no longer depends on the step.
+TRANSIENT_OPTIONS = ".options klu trtol=1"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
 

@@ -27,38 +27,39 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Results
 
-The transistor figures below come from `.ci/run` on a clean clone of commit 1fd1ab5 on 8 cores (`signoff run signoff/hoisense.toml`, which took 31 minutes of its 36-minute run). The whole-circuit benches simulate every block from its schematic in `circuits/`; the drawn resonator is judged on its own in `signoff/resonator.toml`, on its extracted netlist. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
+The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3; they are back at trtol 1 since (see Benches), and the imbalance, power and start-up figures have not been rerun there. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The run ended SIGNOFF FAIL on three rows, which are marked below and listed in `signoff/pending`.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.53 | 0.07 | 0.60 | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.07 | 0.07 | 1.31 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.19, 0.19 | 0.22, 0.23 | 0.28, 0.25 | | V |
-| Centre frequency of resonator 1 after trim (2) | -0.058 | +0.025 | +0.083 | +/-1 | % |
-| Centre frequency after trim, drawn cell extracted (3) | +0.036 | -0.045 | +0.089 | +/-1 | % |
-| Largest step between adjacent frequency codes (2) | 0.266 | 0.268 | 0.270 | 1 | % |
-| Centre frequency before trim, middle code (2) | +34.1 | -5.9 | -33.6 | reported | % |
-| Chosen frequency code of resonator 1, schematic (2) and extracted (3) | 472, 404 | 219, 174 | 45, 11 | 0 to 511 | |
-| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 37, -64, 959 | 33, -31, 504 | 25, -20, 355 | | |
-| f2 - f1 at the chosen codes (2) | +0.006 | -0.032 | -0.021 | | % |
-| Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 | | | 39 of 40 | |
-| OTA gain at 500 kHz in place, least of 40 samples (4) | 40.6 | | | 34 | dB |
-| Test-mode frequency against AC centre frequency (5) | +0.18 | +0.14 | +0.54 | +/-1 | % |
-| Test-mode swing per side over the counted window (5) | 0.086 to 0.088 | 0.116 to 0.116 | 0.178 to 0.179 | | V |
-| Centre frequency after a code chosen from one count (5) | -0.18 | -0.14 | -0.40 | +/-1 (stretch) | % |
-| Phase margin, differential, worst of -40/27/125 C (6) | 71.5, 64.9 | 76.8, 71.2 | 83.2, 78.2 | 55 | deg |
-| Phase margin, common mode, worst of -40/27/125 C (6) | 73.3, 75.2 | 77.1, 78.9 | 80.4, 81.8 | 55 | deg |
-| Power while converting (7) | | 1.71 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (8) | 0.43 | | | 10 | % FS |
+| Imbalance error at +0.45 pF, 256 cycles (1) | 0.59 | 0.19 | refused (9) | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | 1.10 | 0.44 | 0.66 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.20, 0.19 | 0.23, 0.22 | 0.27, 0.26 | | V |
+| Centre frequency of resonator 1 after trim (2) | +0.038 | -0.034 | -0.026 | +/-1 | % |
+| Centre frequency after trim, drawn cell alone (3) | +0.041 | -0.040 | +0.073 | +/-1 | % |
+| Largest step between adjacent frequency codes (2) | 0.492 | 0.471 | 0.466 | 1 | % |
+| Centre frequency before trim, middle code (2) | +29.5 | -6.5 | -32.3 | reported | % |
+| Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 217, 20 | 63, 19 | 0 to 511, 0 to 31 | |
+| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -87, 1499 | 24, -42, 4364 | 17, -28, 1000 | | |
+| f2 - f1 at the chosen codes (2) | -0.079 | -0.017 | +0.208 | | % |
+| Mismatch samples passing at 1.62 V, -40 C (4) | 36 of 40 | | | 39 of 40 | |
+| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.6 | | | 34 | dB |
+| Test-mode frequency against AC centre frequency (5) | refused (10) | +0.43 | +0.60 | +/-1 | % |
+| Test-mode swing per side over the counted window (5) | 0.003 to 0.009 | 0.085 | 0.146 | | V |
+| Phase margin, differential, worst of -40/27/125 C (6) | 65.1, 59.2 | 68.2, 63.2 | 72.7, 68.3 | 55 | deg |
+| Phase margin, common mode, worst of -40/27/125 C (6) | 76.9, 78.1 | 80.1, 81.2 | 74.9, 74.4 | 55 | deg |
+| Power while converting (7) | | 1.73 | | 2.5 | mW |
+| Imbalance error after a supply ramp from zero (8) | 0.20 | | | 10 | % FS |
 
-(1) `imbalance` bench, schematic: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice` with every block in transistors) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
-(2) `trim` bench, schematic: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
-(3) `trim` bench of `signoff/resonator.toml`, extracted layout: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources.
-(4) `mismatch` bench, schematic, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session.
-(5) `testmode` bench, schematic: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 320 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
-(6) `stability` bench, schematic: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
-(7) `power` bench, schematic: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
-(8) `startup` bench, schematic: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
+(1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
+(2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
+(3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources, on commit 21981b6 (codes 444, 217 and 62).
+(4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session. Four samples found no trim (`doc/failures.md`).
+(5) `testmode` bench: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 320 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
+(6) `stability` bench: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
+(7) `power` bench: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
+(8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
+(9) CAR held one half period of a single clock at 46 us, a flip of a closed carrier latch at trtol 3, and the estimator refused the run.
+(10) The oscillation died out after the kick, because Q code 31 gives only Q = -100 at that frequency code, too little against the limiter's damping at small swing.
 
 The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
 
@@ -143,7 +144,7 @@ bash scripts/setup.sh && make check
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
 | `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
 
-Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input: up to 85 mV at ngspice's default truncation tolerance, and 26 mV at ss_cold at trtol 4. The test-mode bench stays at trtol=1, where its XSPICE counter puts it.
+Every whole-circuit transient runs at trtol=1, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), and at trtol 3 a closed latch of the carrier divider flipped once in a 256-cycle conversion at ff_hot.
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 
@@ -178,7 +179,7 @@ Every figure here is from the schematic, measured side by side with a landed com
 | Wall time of the 256-cycle `imbalance` transient at tt, -0.9 pF | 586 s | 428 s | 0.73 |
 | Wall time of the 835-cycle `testmode` transient at tt, still at trtol=1 | 1700 s | 1538 s | 0.90 |
 
-The gain comes from trtol=3 and the corner at each mid-ramp of the clock (`doc/failures.md`). At -0.9 pF the imbalance bench read -0.8993 pF before and -0.8999 pF after, and the test-mode bench read COUNT 275 in both. The aim of half the landed commit's CPU a cycle is still not met. Most time points lie within 2 ns of a clock edge, and the carrier driver alone, or the comparator with the DAC alone, already needs three quarters of the whole circuit's points. A looser tolerance meets three limits: wrong comparator decisions from trtol 4, a carrier latch that flips while closed at trtol 7, and resonator drift of 8 mV in 48 cycles at trtol 7.
+The gain came from trtol=3 and the corner at each mid-ramp of the clock (`doc/failures.md`). At -0.9 pF the imbalance bench read -0.8993 pF before and -0.8999 pF after, and the test-mode bench read COUNT 275 in both. In the clean-clone run of 6f6a5e2, however, the 256-cycle conversion at ff_hot and +0.45 pF lost a CAR step at trtol 3, so the transients are back at trtol 1 and keep only the clock's mid-ramp corners, whose saving at trtol 1 was not measured. The aim of half the landed commit's CPU a cycle is therefore not met. Most time points lie within 2 ns of a clock edge, and the carrier driver alone, or the comparator with the DAC alone, already needs three quarters of the whole circuit's points. A looser tolerance meets three limits: wrong comparator decisions from trtol 4, a carrier latch that flips while closed (once at trtol 3 at ff_hot, twice in eight runs at trtol 7 at tt), and resonator drift of 8 mV in 48 cycles at trtol 7.
 
 An earlier comparison against 853b8cc, at tt:
 
