@@ -129,7 +129,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 1fd1ab5 took 36 minutes on 8 cores, against an aim of 30, and a second one, of commit c58f6d0 with the same circuits and benches, took 52 minutes, because its test-mode transients took 29 to 31 minutes instead of 19 to 20. Its longest runs were the test-mode bench (20 minutes of its 60-minute limit), the imbalance bench (12 minutes of 40), the start-up bench (4 minutes) and the stability bench (4 minutes of 20); the 40 mismatch samples took at most 1.4 minutes each.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 6f6a5e2 took 63 minutes on 8 cores, against an aim of 30, and ended SIGNOFF FAIL on `signoff/hoisense.toml`, so `make` stopped before `signoff/resonator.toml`. Its spec check took 47 minutes and its fault check, which rebuilds the layout and reruns the stability bench at every corner and temperature, 15. The test-mode transients took 27 to 28 minutes of the bench's 90-minute limit and the imbalance runs about 18 minutes of 40. The benches are now listed longest first, so that the test-mode runs start first.
 
 ## Benches
 
