@@ -129,7 +129,7 @@ At ss_cold the first resonator's highest damped Q code gave Q = 7571, and the re
 Looser truncation tolerances were tried to cut the cost of a clock cycle. Every rejected time point was a truncation rejection (itl4 30 instead of 10 changed no iteration), and the comparator limits the tolerance first: even with the clock corner below, a 48-cycle run at ss_cold decided against a 26 mV input at trtol 4, and the tt run against 7 mV at trtol 5. The analog path alone, with the decisions replayed from a source, stayed within 0.5 mV of trtol 1 at trtol 3 and drifted 8 mV in 48 cycles at trtol 7. The clock now comes from two sources in series, which gives the same ramps with a corner at each midpoint, so ngspice restarts with a short first-order step just before the comparator switches, and the transients run at trtol 3. With the latch started in a defined state (see below), this gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and no decision against an input above 2 mV over 256 cycles at ss_cold. Gear integration took more iterations than the trapezoidal rule at every tolerance tried, and xmu below 0.5 damped the resonators enough to move the comparator input by 34 to 89 mV within 33 cycles.
 
 ## Carrier latch flipped while closed at trtol 7
-Two of eight trtol-7 runs at tt lost or gained a CAR step. In one, the second flop's master latch, closed, changed state when its D input fell within one 5 ns step, while its S and R stayed high, so a closed latch is not safe against a step that spans its input's edge. The transients run at trtol 3, where CAR divided by exactly four in every run.
+Two of eight trtol-7 runs at tt lost or gained a CAR step. In one, the second flop's master latch, closed, changed state when its D input fell within one 5 ns step, while its S and R stayed high. After that edge the trapezoidal rule left D, the master's output and the stack node of its Q gate alternating by 4 to 12 mV from one point to the next, the ringing of nodes far faster than the step, and in the step that flipped the latch the stack node of its QB gate stood at 2.08 V, above the supply. A closed latch is therefore not safe against a step that spans its input's edge (see also the flip at ff_hot at trtol 3 below).
 
 ## First decision taken from a metastable latch
 The operating point leaves the comparator's SR latch at its symmetric solution, LQ and LQB at 0.84 V and D at 1.28 V, and the first rising edge comes before the carrier has moved. The first decision is therefore taken at zero input and falls the way numerical noise pushes it, and every later bit follows: gear integration, trtol 3 and the mid-ramp clock corner each turned it over. At trtol 7 the StrongARM stayed undecided through the whole first evaluation and resolved while precharging, and the latch took that late decision. An initial condition on the latch gives the first decision a 0.28 V input from the DAC at tt and makes a run repeatable across tolerances. It is not in the benches yet, because it changes the bits of every transient.
