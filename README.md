@@ -27,13 +27,13 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3; they are back at trtol 1 since (see Benches), and the imbalance, power and start-up figures have not been rerun there. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The run ended SIGNOFF FAIL on three rows, which are marked below and listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3. They are back at trtol 1 since (see Benches), and the imbalance, swing, power and start-up rows below come from a second clean-clone run, of commit 1dd4266 at trtol 1, whose imbalance, power, start-up and mismatch benches had finished when this was written; its test-mode runs and the rest had not. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The first run ended SIGNOFF FAIL on three rows: the imbalance at ff_hot and +0.45 pF, refused at trtol 3 (9) and met at trtol 1 in the second run, and the mismatch yield and the test-mode frequency at ss_cold, which are listed in `signoff/pending`.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.59 | 0.19 | refused (9) | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.10 | 0.44 | 0.66 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.20, 0.19 | 0.23, 0.22 | 0.27, 0.26 | | V |
+| Imbalance error at +0.45 pF, 256 cycles (1) | 0.61 | 0.18 | 0.28 | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | 1.20 | 0.46 | 0.65 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.20, 0.19 | 0.23, 0.23 | 0.27, 0.26 | | V |
 | Centre frequency of resonator 1 after trim (2) | +0.038 | -0.034 | -0.026 | +/-1 | % |
 | Centre frequency after trim, drawn cell alone (3) | +0.041 | -0.040 | +0.073 | +/-1 | % |
 | Largest step between adjacent frequency codes (2) | 0.492 | 0.471 | 0.466 | 1 | % |
@@ -41,14 +41,14 @@ The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 co
 | Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 217, 20 | 63, 19 | 0 to 511, 0 to 31 | |
 | Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -87, 1499 | 24, -42, 4364 | 17, -28, 1000 | | |
 | f2 - f1 at the chosen codes (2) | -0.079 | -0.017 | +0.208 | | % |
-| Mismatch samples passing at 1.62 V, -40 C (4) | 36 of 40 | | | 39 of 40 | |
+| Mismatch samples passing at 1.62 V, -40 C (4) | 36 of 40 (both runs) | | | 39 of 40 | |
 | OTA gain at 500 kHz in place, least of 40 samples (4) | 39.6 | | | 34 | dB |
 | Test-mode frequency against AC centre frequency (5) | refused (10) | +0.43 | +0.60 | +/-1 | % |
 | Test-mode swing per side over the counted window (5) | 0.003 to 0.009 | 0.085 | 0.146 | | V |
 | Phase margin, differential, worst of -40/27/125 C (6) | 65.1, 59.2 | 68.2, 63.2 | 72.7, 68.3 | 55 | deg |
 | Phase margin, common mode, worst of -40/27/125 C (6) | 76.9, 78.1 | 80.1, 81.2 | 74.9, 74.4 | 55 | deg |
 | Power while converting (7) | | 1.73 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (8) | 0.20 | | | 10 | % FS |
+| Imbalance error after a supply ramp from zero (8) | 0.08 | | | 10 | % FS |
 
 (1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
@@ -58,7 +58,7 @@ The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 co
 (6) `stability` bench: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
 (7) `power` bench: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
 (8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
-(9) CAR held one half period of a single clock at 46 us, a flip of a closed carrier latch at trtol 3, and the estimator refused the run.
+(9) In the first run, at trtol 3, CAR held one half period of a single clock at 46 us, a flip of a closed carrier latch, and the estimator refused the run.
 (10) The oscillation died out after the kick, because Q code 31 gives only Q = -100 at that frequency code, too little against the limiter's damping at small swing.
 
 The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
