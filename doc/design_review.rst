@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The carrier divider counted by 2 or 3 at trtol above 1 or chgtol 1e-13, and every transient paid for trtol=1.
      - major
      - Master-slave NAND-latch flops with delayed transfers, and a latch whose reset gate takes the inverted input. The comparator still needs trtol=1 (DR24).
-     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped, and at trtol 3 the 256-cycle conversion at ff_hot and +0.45 pF lost one step in the clean-clone run of 6f6a5e2, so the transients are back at trtol 1. Outside the locked corners, at ss, 125 C and 1.62 V, the latch flips at trtol 1 too (DR30).
+     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped, and at trtol 3 the 256-cycle conversion at ff_hot and +0.45 pF lost one step in the clean-clone run of 6f6a5e2, so the transients are back at trtol 1, where the same case read 0.28% FS in the clean-clone run of 1dd4266. Outside the locked corners, at ss, 125 C and 1.62 V, the latch flips at trtol 1 too (DR30).
    * - DR23
      - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
      - major

@@ -138,7 +138,7 @@ The operating point leaves the comparator's SR latch at its symmetric solution, 
 With the OTA drawn as wide single fingers and the new fixed part, the stability bench's operating point at ss_cold, -40 C, with both banks at code 0 failed its gmin and source stepping and settled with the second OTA out of its loop (cm1 at 42 deg, dm2 never crossing unity). Changing any one OTA device back to its earlier fingers moved the result either way, so the solve was marginal rather than the circuit wrong. The bench now starts every setting's operating point from nodesets of the chosen codes' solution, as the trim does, and reads 85 deg there.
 
 ## Carrier latch flipped at ff_hot at trtol 3
-In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, CAR held one half period of a single clock at 46 us in the 256-cycle conversion at ff_hot and +0.45 pF, and the estimator refused the run. The 48-cycle runs that chose trtol 3 were too short to show it. The transients are back at trtol 1, where no run at a locked corner has miscounted, and the clock keeps its mid-ramp corners. The divider still depends on the step (see the crossed-corner case at ss, 125 C), so a flop that holds against a long step is the fix still to be made.
+In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, CAR held one half period of a single clock at 46 us in the 256-cycle conversion at ff_hot and +0.45 pF, and the estimator refused the run. The 48-cycle runs that chose trtol 3 were too short to show it. The transients are back at trtol 1, where no run at a locked corner has miscounted (the same case read 0.28% FS in the clean-clone run of 1dd4266), and the clock keeps its mid-ramp corners. The divider still depends on the step (see the crossed-corner case at ss, 125 C), so a flop that holds against a long step is the fix still to be made.
 
 ## Mismatch samples without a trim on the extracted cell
 In the same run 4 of 40 samples at ss_cold found no trim: in two the first resonator's f0 at code 511 was 510 kHz and 1.03 MHz, and in two f0 did not fall steadily with the code. The OTA's gain at 500 kHz read 40.0 to 41.7 dB in all four, as in the passing samples. The schematic of the same OTA passed 40 of 40 samples, so the drawn OTA's single wide fingers, which take one mismatch draw each, are the first suspect. The cause is not found yet, and `mismatch_yield` is listed in `signoff/pending`.
