@@ -103,7 +103,7 @@ def dut(setting, vdd, clock=True, reset_release=None):
     if clock:
         # The same 2 ns ramps from two sources in series, so that each ramp has a corner at its middle.
         # ngspice restarts there with a short first-order step just before the clock buffers switch,
-        # instead of finding that step by rejection, which saves a tenth of the iterations.
+        # instead of finding that step by rejection. At trtol 2 this saved about a tenth of the iterations.
         lines.append(f"vclock clock clockmid pulse(0 {vdd / 2} {FIRST_EDGE - 1e-9} 1n 1n 249n {PERIOD})")
         lines.append(f"vclockmid clockmid 0 pulse(0 {vdd / 2} {FIRST_EDGE} 1n 1n 249n {PERIOD})")
     else:

@@ -142,3 +142,6 @@ In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, C
 
 ## Mismatch samples without a trim on the extracted cell
 In the same run 4 of 40 samples at ss_cold found no trim: in two the first resonator's f0 at code 511 was 510 kHz and 1.03 MHz, and in two f0 did not fall steadily with the code. The OTA's gain at 500 kHz read 40.0 to 41.7 dB in all four, as in the passing samples. The schematic of the same OTA passed 40 of 40 samples, so the drawn OTA's single wide fingers, which take one mismatch draw each, are the first suspect. The cause is not found yet, and `mismatch_yield` is listed in `signoff/pending`.
+
+## Carrier miscounted at ss, 125 C, 1.62 V
+Runs outside the locked corners, at ss, 125 C and 1.62 V with resistors and capacitors high, showed CAR periods of three clocks about once in 12 cycles of every converting transient at trtol 1, so the start-up and imbalance benches stopped at the estimator's check of CAR. A closed slave latch of a carrier flop flipped on one 1.7 ns step after a 6.5 ns step, while its delayed input began to move and its own inputs held still. The carrier alone counts four there, and a 2 ns step limit removed the flips, at 1.6 times the CPU of every transient. That limit was not adopted, and the case stays listed in `signoff/pending` until the flop no longer depends on the step.
