@@ -164,7 +164,7 @@ The cell measures 1022 x 1177 um (1.20 mm2), and its extracted wiring adds 35.0 
 
 The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
 
-Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell also costs 1.59 to 1.74 times the schematic's CPU in a whole-circuit transient at tt (three side-by-side 16-cycle runs with equal iteration counts, the extracted cell of commit a779de5's drawing against its schematic, run outside CI), against an aim of 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units, each a device of its own, set the cost.
+Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell also costs 1.59 to 1.74 times the schematic's CPU in a whole-circuit transient at tt (three side-by-side 16-cycle runs with equal iteration counts, the second drawing's extracted cell with 3374 MIM units against its schematic, run outside CI), against an aim of 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units, each a device of its own, set the cost.
 
 ## Simulation cost
 
