@@ -15,14 +15,21 @@ weights:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# Drawn resonator, built from its Magic script
-layout: build/resonator.gds
+# Drawn resonator, built from its Magic script, and its extracted netlist for simulation
+layout: build/resonator.gds build/resonator_extracted.spice
 
 # Magic exits with 0 after a Tcl error, so the log decides, and a stale GDS goes
 build/resonator.gds: layout/resonator.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/resonator_layout.log 2>&1
 	@if grep -q '^Error parsing' build/resonator_layout.log; then grep '^Error parsing' build/resonator_layout.log; rm -f $@; exit 1; fi
+
+# Extract with Magic, then merge the parallel MIM units
+build/resonator_extracted.spice: build/resonator.gds layout/extract.tcl hoisense/extraction.py circuits/resonator.spice
+	@rm -rf build/extract && mkdir -p build/extract
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl > build/resonator_extract.log 2>&1
+	@if ! grep -q '^extraction finished' build/resonator_extract.log; then tail -5 build/resonator_extract.log; rm -f $@; exit 1; fi
+	$(PYTHON) -m hoisense.extraction build/extract/resonator.spice circuits/resonator.spice $@
 
 # Layout picture for the documents, from the built GDS
 picture: build/resonator.gds

@@ -129,7 +129,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 6f6a5e2 took 63 minutes on 8 cores, against an aim of 30, and ended SIGNOFF FAIL on `signoff/hoisense.toml`, so `make` stopped before `signoff/resonator.toml`. Its spec check took 47 minutes and its fault check, which rebuilds the layout and reruns the stability bench at every corner and temperature, 15. The test-mode transients took 27 to 28 minutes of the bench's 90-minute limit and the imbalance runs about 18 minutes of 40. The benches are now listed longest first, so that the test-mode runs start first.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 6f6a5e2 took 63 minutes on 8 cores, against an aim of 30, and ended SIGNOFF FAIL on `signoff/hoisense.toml`, so `make` stopped before `signoff/resonator.toml`. Its spec check took 47 minutes and its fault check, which rebuilds the layout and reruns the stability bench at every corner and temperature, 15. The test-mode transients took 27 to 28 minutes of the bench's 90-minute limit and the imbalance runs about 18 minutes of 40. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
 
 ## Benches
 
