@@ -155,8 +155,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - DR29
      - The first extracted cell cost about six times the schematic's CPU, because every finger and every MIM unit is a device of its own.
      - major
-     - Large units for the fixed Cn and Cp, single wide fingers for the switches and the OTA's large devices, and wiring ordered so that fewer nets couple.
-     - Side by side at tt, 16-cycle whole-circuit transients: 1.59 to 1.74 times the schematic with equal iteration counts, against 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units set the cost (``signoff/pending``).
+     - Large units for the fixed Cn and Cp, single wide fingers for the switches and the OTA's large devices, and wiring ordered so that fewer nets couple. The 3252 bank units still took 1.59 to 1.74 times the schematic in 16-cycle runs, so the simulated netlist is now the project's own flat Magic extraction with every group of equal MIM units on the same nets merged into one device of m = mult = N (``hoisense/extraction.py``, ``tests/test_extraction.py``).
+     - Side by side at tt, the 48-cycle ``power`` deck on commit a97b318: 1.31 times the schematic's analysis time, against 1.5 (1.77 times with one device per MIM unit), with equal iteration counts and the same supply current to 7 digits.
    * - DR30
      - Crossed corners: at ss, 125 C, 1.62 V with resistors and capacitors high, CAR lasted three clocks about once in 12 cycles, and the start-up and imbalance benches stopped.
      - major

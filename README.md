@@ -150,7 +150,9 @@ The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, c
 
 ## Layout
 
-The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds`. Every whole-circuit bench of `signoff/hoisense.toml` simulates the cell's extracted netlist in place of its schematic, and `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
+The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds` and then `build/resonator_extracted.spice`, the netlist that every whole-circuit bench of `signoff/hoisense.toml` simulates in place of the cell's schematic. `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
+
+The simulated netlist is the project's own extraction, named by the `extracted` key of both configurations. `layout/extract.tcl` has Magic extract the cell with every kit device flattened into it (capacitance only), which gives the same devices and the same wiring capacitance, net by net, as signoff's own extraction. `hoisense/extraction.py` then merges every group of equal MIM units on the same two nets into one device with m = mult = N. That keeps the group's capacitance at every corner and the spread of its mismatch, which the PDK scales by 1/sqrt(w l mult), and it cuts 3374 MIM units to 69 devices. signoff matches the netlist against the schematic before any bench uses it.
 
 - Fixed Cn and Cp are 8 and 16 large MIM units of 28.33 um per side, interleaved Cp Cn Cp, with one 19.41 um unit on each Rp-Cp midpoint.
 - Every frequency-bank bit is built from the one 4.46 um unit. Cp has exactly twice the units of Cn, in Cp Cn Cp columns, so each bit's Cp and Cn share a centroid, and a ring of dummy units tied to VSS surrounds the bank. The Q bank uses its own 3.39 um unit.
@@ -164,7 +166,7 @@ The cell measures 1022 x 1177 um (1.20 mm2), and its extracted wiring adds 35.0 
 
 The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
 
-Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell also costs 1.59 to 1.74 times the schematic's CPU in a whole-circuit transient at tt (three side-by-side 16-cycle runs with equal iteration counts, the second drawing's extracted cell with 3374 MIM units against its schematic, run outside CI), against an aim of 1.5. Merging all MIM units in a copy of the netlist gave 1.24 times, so the 3252 bank units, each a device of its own, set the cost.
+Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell costs 1.31 times the schematic's CPU in a whole-circuit transient, against an aim of 1.5. In one side-by-side run of the 48-cycle `power` deck at tt (outside CI, on commit a97b318), ngspice's analysis time was 70.8 s with the schematic, 125.4 s with Magic's netlist of one device per MIM unit (1.77 times) and 92.9 s with the merged netlist, at equal iteration counts (50310, 51213 and 51169) and a supply current equal to 7 digits between the two extractions.
 
 ## Simulation cost
 
