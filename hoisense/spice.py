@@ -16,6 +16,10 @@ FIRST_EDGE = 250e-9
 # ss_cold at trtol 4. At trtol 3 a closed carrier latch flipped once in a 256-cycle run at ff_hot,
 # so the transients stay at trtol 1 until the divider no longer depends on the step.
 TRANSIENT_OPTIONS = ".options klu trtol=1"
+# When Newton, gmin and source stepping all fail, ngspice takes the operating point from a
+# transient of 10 us by default, which leaves the bias block's VCM filter (about 24 us) partly
+# charged. That transient therefore runs for 300 us.
+SETTLED_OPERATING_POINT = "optran 1 1 1 100n 300u 0"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
 
