@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
      - blocker
      - Low-threshold first-stage loads and common-mode diodes with 0.3 V source resistors put CMC at 0.63 V at ss_cold. A long start-up detector and a weak kick keep one operating point at ff_hot and ss_cold.
-     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched. On the extracted cell in the clean-clone run of 6f6a5e2, 36 of 40: four samples found no trim (``signoff/pending``).
+     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched. On the extracted cell in the clean-clone run of 6f6a5e2, 36 of 40: four samples found no trim, because the trim's operating point fell back to a 10 us transient that left VCM at 0.40 V. With a 300 us fallback and a check that VCM sits at VREF, 40 of 40 in ``signoff sim`` at ss_cold on commit b5f88e5, outside CI.
    * - DR16
      - Multiplied MOSFETs had ``m`` without ``mult``, so the kit drew one mismatch value with one finger's sigma.
      - major

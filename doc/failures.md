@@ -141,7 +141,9 @@ With the OTA drawn as wide single fingers and the new fixed part, the stability 
 In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, CAR held one half period of a single clock at 46 us in the 256-cycle conversion at ff_hot and +0.45 pF, and the estimator refused the run. The 48-cycle runs that chose trtol 3 were too short to show it. The transients are back at trtol 1, where no run at a locked corner has miscounted (the same case read 0.28% FS in the clean-clone run of 1dd4266), and the clock keeps its mid-ramp corners. The divider still depends on the step (see the crossed-corner case at ss, 125 C), so a flop that holds against a long step is the fix still to be made.
 
 ## Mismatch samples without a trim on the extracted cell
-In the same run 4 of 40 samples at ss_cold found no trim: in two the first resonator's f0 at code 511 was 510 kHz and 1.03 MHz, and in two f0 did not fall steadily with the code. The OTA's gain at 500 kHz read 40.0 to 41.7 dB in all four, as in the passing samples. The schematic of the same OTA passed 40 of 40 samples, so the drawn OTA's single wide fingers, which take one mismatch draw each, are the first suspect. The cause is not found yet, and `mismatch_yield` is listed in `signoff/pending`.
+In the same run 4 of 40 samples at ss_cold found no trim: in two the first resonator's f0 at code 511 was 510 kHz and 1.03 MHz, and in two f0 did not fall steadily with the code. The OTA's gain at 500 kHz read 40.0 to 41.7 dB in all four, as in the passing samples. The schematic of the same OTA passed 40 of 40 samples.
+
+The cause was the trim's operating point, not the OTA. On the extracted cell, gmin and source stepping failed in 39 of 40 samples, and ngspice took the point from its default 10 us transient. That left the bias block's VCM filter (2.4 MOhm and about 10 pF) partly charged, at 0.40 to 0.80 V, and VREF at 0.81 V. The nodesets carried that point into the AC runs, which fell back to the same transient wherever VCM stood near 0.4 V. There the common-mode amplifier's reference side was off, the outputs sat near 0.6 V and the tail node at 55 mV, and the bank switches had 0.62 V of gate drive instead of 0.91 V, so the bank barely switched (f0 of 1.03 MHz at code 511 in sample 16). All four failing samples had VCM between 0.40 and 0.42 V. The trim now runs that fallback transient for 300 us and refuses a point where VCM is more than 1 mV from VREF. With that, `signoff sim signoff/hoisense.toml mismatch --corner ss_cold` passed 40 of 40 samples on the extracted cell and 40 of 40 on the schematic, and the trim's codes at the three corners did not change.
 
 ## Carrier miscounted at ss, 125 C, 1.62 V
 Runs outside the locked corners, at ss, 125 C and 1.62 V with resistors and capacitors high, showed CAR periods of three clocks about once in 12 cycles of every converting transient at trtol 1, so the start-up and imbalance benches stopped at the estimator's check of CAR. A closed slave latch of a carrier flop flipped on one 1.7 ns step after a 6.5 ns step, while its delayed input began to move and its own inputs held still. The carrier alone counts four there, and a 2 ns step limit removed the flips, at 1.6 times the CPU of every transient. That limit was not adopted, and the case stays listed in `signoff/pending` until the flop no longer depends on the step.
