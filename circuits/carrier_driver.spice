@@ -8,9 +8,8 @@ xicka CLKA CLKB VDD VSS carrier_inv wn=0.42 wp=0.84
 xitest TESTB TEST VDD VSS carrier_inv wn=0.42 wp=0.42
 
 * Johnson counter on the falling edge of CLK, held while TEST is high
-* The feedback is delayed by several ns, so a master is long closed when its D moves and the
-* count does not depend on how finely the simulator resolves the clock edge.
-xiq2 Q2B Q2 VDD VSS carrier_inv wn=0.42 wp=0.42
+* The feedback is delayed by several ns, so a master is long closed when its D moves.
+xireset CLR RST_N VDD VSS carrier_inv wn=0.42 wp=0.42
 xdelay1 Q1 Q1D VDD VSS carrier_delay
 xdelay2 Q2B Q2BD VDD VSS carrier_delay
 xhold1 H1 TEST Q1 VDD VSS carrier_nand2
@@ -19,8 +18,8 @@ xd1 D1 H1 R1 VDD VSS carrier_nand2
 xhold2 H2 TEST Q2 VDD VSS carrier_nand2
 xrun2 R2 TESTB Q1D VDD VSS carrier_nand2
 xd2 D2 H2 R2 VDD VSS carrier_nand2
-xff1 D1 CLKA CLKB RST_N Q1 VDD VSS carrier_flop
-xff2 D2 CLKA CLKB RST_N Q2 VDD VSS carrier_flop
+xff1 D1 CLKA CLKB RST_N CLR Q1 Q1B VDD VSS carrier_flop
+xff2 D2 CLKA CLKB RST_N CLR Q2 Q2B VDD VSS carrier_flop
 
 * carrier phase output
 xicar1 CARB Q2 VDD VSS carrier_inv wn=0.42 wp=0.42
@@ -77,34 +76,34 @@ xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends carrier_nand2
 
-.subckt carrier_nand3 Y A B C VDD VSS wn=0.63 wp=0.42
-xna Y A S1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb S1 B S2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnc S2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends carrier_nand3
+* clocked-inverter master-slave flop, master open while CLK is high, slave while it is low
+* Each stage holds its level on a capacitor with no loop to regenerate, so a closed stage keeps
+* its level when a long time step spans an edge of its input. The levels are held for half a
+* clock period only, so CLK must keep running while TEST holds the count. CLR_N low forces MB
+* high and SN low at any clock level, which also sets both nodes at the operating point.
+.subckt carrier_flop D MEN SEN CLR_N CLR Q QB VDD VSS
+* master, MB is the inverted input
+xmpd PM D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for equal drive
+xmpc MB SEN PM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ at 0.15 um it leaks 0.15 uA at ff_hot
+xmnc MB MEN NM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clock devices next to the held node
+xmnd NM D NR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnr NR CLR_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpr MB CLR_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage, as xmpc
+xmc MB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 18 fF keeps clock feedthrough near 60 mV
 
-* master-slave flop, master open while CLK is high, slave while it is low, cleared by CLR_N
-* The master's output reaches the slave through a delay, so the slave has closed before it moves.
-.subckt carrier_flop D MEN SEN CLR_N Q VDD VSS
-xmaster D MEN CLR_N M VDD VSS carrier_latch
-xdelay M MD VDD VSS carrier_delay
-xslave MD SEN CLR_N Q VDD VSS carrier_latch
+* slave, SN follows the input
+xspr PR CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xspd PS MB PR VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xspc SN MEN PS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsnc SN SEN NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnd NS MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsnr SN CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsc SN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
+
+* outputs
+xqb QB SN VDD VSS carrier_inv wn=0.42 wp=0.84
+xq Q QB VDD VSS carrier_inv wn=0.42 wp=0.84
 .ends carrier_flop
-
-* NAND latch, open while EN is high
-* A closed latch holds S and R high through EN alone, so its input can move at any time. R is
-* taken from the inverted input, not from S: a three-input S gate switches at a higher EN level
-* than the two-input R gate, so R = NAND(S, EN) dipped low while EN fell and flipped the latch at ff_hot.
-.subckt carrier_latch D EN CLR_N Q VDD VSS
-xinput DB D VDD VSS carrier_inv wn=0.42 wp=0.42
-xset S D EN CLR_N VDD VSS carrier_nand3
-xreset R DB EN VDD VSS carrier_nand2
-xq Q S QB VDD VSS carrier_nand2
-xqb QB R Q CLR_N VDD VSS carrier_nand3
-.ends carrier_latch
 
 * delay of several ns, a starved inverter into two MIM units
 .subckt carrier_delay A Y VDD VSS

@@ -13,9 +13,9 @@ PERIOD = 500e-9
 FIRST_EDGE = 250e-9
 # The StrongARM regenerates in a few tens of ps, and a step through its regeneration lets Newton
 # settle it on the wrong side: for inputs up to 160 mV at the default trtol of 7, and 26 mV at
-# ss_cold at trtol 4. At trtol 3 a closed carrier latch flipped once in a 256-cycle run at ff_hot,
-# so the transients stay at trtol 1 until the divider no longer depends on the step.
-TRANSIENT_OPTIONS = ".options klu trtol=1"
+# ss_cold at trtol 4. Hold trtol at 3, the loosest setting at which the comparator decides as at
+# trtol 1. The carrier flops store on capacitance without a latch, so they set no limit here.
+TRANSIENT_OPTIONS = ".options klu trtol=3"
 # When Newton, gmin and source stepping all fail, ngspice takes the operating point from a
 # transient of 10 us by default, which leaves the bias block's VCM filter (about 24 us) partly
 # charged. That transient therefore runs for 300 us.
