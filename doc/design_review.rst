@@ -120,18 +120,18 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - DR22
      - The carrier divider counted by 2 or 3 at trtol above 1 or chgtol 1e-13, and every transient paid for trtol=1.
      - major
-     - Master-slave NAND-latch flops with delayed transfers, and a latch whose reset gate takes the inverted input. The comparator still needs trtol=1 (DR24).
-     - 48-cycle whole-circuit runs at the default tolerance and at chgtol 1e-13: CAR divides by exactly four at tt, ss_cold and ff_hot. Later, two of eight trtol-7 runs at tt missed a step, one through a closed master latch that flipped, and at trtol 3 the 256-cycle conversion at ff_hot and +0.45 pF lost one step in the clean-clone run of 6f6a5e2, so the transients are back at trtol 1, where the same case read 0.28% FS in the clean-clone run of 1dd4266. Outside the locked corners, at ss, 125 C and 1.62 V, the latch flips at trtol 1 too (DR30).
+     - Master-slave flops of clocked inverters that hold each level on an 18 fF MIM capacitor, with no loop to regenerate, and clock PMOS of 0.35 um against leakage at 125 C. The NAND-latch flops used before flipped while closed on a long step: two of eight trtol-7 runs at tt missed a step, and at trtol 3 the 256-cycle conversion at ff_hot and +0.45 pF lost one in the clean-clone run of 6f6a5e2. The comparator limits the transients to trtol 3 (DR24).
+     - Carrier driver alone, outside CI: 700 cycles (300 of them with TEST high) at trtol 7 with a 10 ns step limit, at tt, ss_cold, ff_hot and ss, 125 C, 1.62 V, each alone and with either of two unrelated sources that move the steps against the clock. Every CAR half period lasted two clocks, CAR held while TEST was high, and each held node stayed within 66 mV of its rail, and drifted at most 3.5 mV over a held half period (ff_hot). The NAND-latch driver lost steps in 5 of the same 12 decks. ``startup`` at trtol 3: 0.184% FS (tt), 0.109% (ss_cold) and 0.358% (ff_hot), with CAR at four clocks over all 120 cycles. Whole-circuit runs of 200 cycles at trtol 7 (schematic, outside CI): CAR at four clocks throughout at tt, ss_cold, ff_hot and ss, 125 C, 1.62 V.
    * - DR23
      - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
      - major
      - Bank switches as one PMOS each, trim operating points from nodesets, and a test-mode run in under half its limit.
-     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met, and the transients stay at trtol=1 (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient cost 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half, and trtol 3 was taken back (DR22).
+     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient cost 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half, and trtol 3 was taken back until the carrier flops were rebuilt (DR22). At trtol 3 with the new flops, the 48-cycle deck at tt costs 0.61 of 8d8733a's CPU at trtol 1, side by side.
    * - DR24
      - At the default truncation tolerance 10 of 48 comparator decisions went against inputs of up to 85 mV, because a 0.3 ns step crossed the StrongARM's regeneration.
      - major
-     - Whole-circuit transients stay at trtol=1, and the clock has a corner at the middle of each ramp, so ngspice restarts with a short step just before the comparator switches. trtol 3 was tried and taken back (DR22).
-     - 48-cycle run at tt: 10 wrong decisions at the default tolerance. With the latch started in a defined state, trtol 3 gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and none against an input above 2 mV over 256 cycles at ss_cold, while trtol 4 decides against 26 mV at ss_cold.
+     - Whole-circuit transients run at trtol=3, and the clock has a corner at the middle of each ramp, so ngspice restarts with a short step just before the comparator switches. trtol 3 waited for carrier flops that do not depend on the step (DR22).
+     - 48-cycle run at tt: 10 wrong decisions at the default tolerance. With the latch started in a defined state, trtol 3 gives every decision of trtol 1 over 48 cycles at tt, ss_cold and ff_hot, and none against an input above 2 mV over 256 cycles at ss_cold, while trtol 4 decides against 26 mV at ss_cold. With the new carrier flops, the 48-cycle ``power`` deck at tt with the latch started with LQ high gave the same 48 DOUT bits at trtol 1 and 3.
    * - DR25
      - The drawn resonator's analog configuration must not hold the undrawn bias, carrier, comparator or DAC, or its row fails as "no layout" whatever f0 is.
      - blocker
@@ -160,8 +160,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - DR30
      - Crossed corners: at ss, 125 C, 1.62 V with resistors and capacitors high, CAR lasted three clocks about once in 12 cycles, and the start-up and imbalance benches stopped.
      - major
-     - None yet. A closed slave latch of the carrier divider flips on one long step while its delayed input moves; the carrier alone counts four, and a 2 ns step limit removes it at 1.6 times the CPU of every transient.
-     - Runs outside CI at five crossings on commit 5dc36f7 (README, Outside the locked corners). Every other bench met its limits at every crossing, with the lowest phase margin 65.7 deg at ff, 125 C, 1.62 V, resistors and capacitors low. Listed in ``signoff/pending``.
+     - A closed slave latch of the NAND-latch divider flipped on one long step while its delayed input moved, and a 2 ns step limit removed it at 1.6 times the CPU of every transient. The divider's flops are now clocked inverters that hold their levels on capacitors (DR22).
+     - Runs outside CI at five crossings on commit 5dc36f7 (README, Outside the locked corners). Every other bench met its limits at every crossing, with the lowest phase margin 65.7 deg at ff, 125 C, 1.62 V, resistors and capacitors low. With the new flops, outside CI at this crossing: ``startup`` at trtol 3 read 0.044% FS with CAR at four clocks over all 120 cycles, and 200-cycle whole-circuit runs (schematic) kept CAR at four clocks at trtol 3 and 7, where the NAND-latch divider gave five one-clock half periods at trtol 3. The imbalance bench was not rerun. Still listed in ``signoff/pending``.
    * - DR31
      - The benches' own ngspice decks set no thread count, so each run took about two threads and a busy CI run oversubscribed the cores.
      - minor

@@ -27,7 +27,7 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3. They are back at trtol 1 since (see Benches), and the imbalance, swing, power and start-up rows below come from a second clean-clone run, of commit 1dd4266 at trtol 1, whose imbalance, power, start-up and mismatch benches had finished when this was written; its test-mode runs and the rest had not. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The first run ended SIGNOFF FAIL on three rows: the imbalance at ff_hot and +0.45 pF, refused at trtol 3 (9) and met at trtol 1 in the second run, and the mismatch yield and the test-mode frequency at ss_cold, which are listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3. They went back to trtol 1 after it and are at trtol 3 again since the carrier flops were rebuilt (see Benches). The imbalance, swing, power and start-up rows below come from a second clean-clone run, of commit 1dd4266 at trtol 1, whose imbalance, power, start-up and mismatch benches had finished when this was written; its test-mode runs and the rest had not. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The first run ended SIGNOFF FAIL on three rows: the imbalance at ff_hot and +0.45 pF, refused at trtol 3 (9) and met at trtol 1 in the second run, and the mismatch yield and the test-mode frequency at ss_cold, which are listed in `signoff/pending`.
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
@@ -75,14 +75,14 @@ The short benches were also run once outside CI, at five crossings of the specif
 | X4 | ss, 1.62 V, 125 C, high | +0.081, 0.268 | 76.1 | 1.54 | stopped | 3 or 4 |
 | X5 | ff, 1.98 V, -40 C, low | -0.028, 0.267 | 73.4 | 1.88 | 0.06 | 4 |
 
-At X4 a closed slave latch of the carrier divider flipped on one long time step of the whole-circuit transient, about once in 12 cycles, so the start-up and imbalance benches stopped at the estimator's check of CAR. The carrier driver alone counts four there, and with a 2 ns step limit the start-up run read 0.62% FS and the imbalance 0.29% (-0.9 pF) and 0.01% FS (+0.45 pF), at 1.6 times the CPU of every transient. The case stays open in `signoff/pending` until the divider no longer depends on the step. Imbalance was not run at X1, X3 and X5, and the test-mode and mismatch benches at no crossing.
+At X4 a closed slave latch of the carrier divider flipped on one long time step of the whole-circuit transient, about once in 12 cycles, so the start-up and imbalance benches stopped at the estimator's check of CAR. The carrier driver alone counts four there, and with a 2 ns step limit the start-up run read 0.62% FS and the imbalance 0.29% (-0.9 pF) and 0.01% FS (+0.45 pF), at 1.6 times the CPU of every transient. With the divider rebuilt from clocked-inverter flops (see Benches), the start-up bench at X4 read 0.044% FS at trtol 3 with no step limit, and every CAR period of its 120 cycles lasted four clocks (outside CI, with the drawn cell's merged extraction). The imbalance bench was not rerun at X4. Imbalance was not run at X1, X3 and X5, and the test-mode and mismatch benches at no crossing.
 
 ## Interface
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | 2 MHz sampling clock, 50% duty; the comparator decides on the rising edge |
+| CLK | input | 2 MHz sampling clock, 50% duty; the comparator decides on the rising edge. Keep it running while RST_N is high, because the carrier divider holds its count on capacitors |
 | RST_N | input | active-low reset of the carrier divider and the counter |
 | VREF | input | 0.9 V bridge excitation and common-mode reference |
 | IREF | input | 10 uA into the pin. It flows into the DAC's unit diode, which sets every DAC current, and the bias block copies it to both OTAs |
@@ -144,7 +144,7 @@ bash scripts/setup.sh && make check
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
 | `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
 
-Every whole-circuit transient runs at trtol=1, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), and at trtol 3 a closed latch of the carrier divider flipped once in a 256-cycle conversion at ff_hot.
+Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), so trtol 3 is the loosest setting the benches can use. The carrier divider sets no limit. Its flops are clocked inverters that hold each level on an 18 fF capacitor with no loop to regenerate, so a long step across an edge of a flop's input cannot flip it, as it flipped the earlier NAND latches (`doc/failures.md`).
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 
@@ -170,7 +170,18 @@ Two parts are still open and listed in `signoff/pending`. The Q bank has no dumm
 
 ## Simulation cost
 
-Every figure here is from the schematic, measured side by side with a landed commit on the same busy machine, because machines differ. Against e452ca5:
+Every figure here is from the schematic, measured side by side with a landed commit on the same busy machine, because machines differ. The latest comparison is against 8d8733a, whose carrier divider was built from NAND latches. Each row is the 48-cycle `power` deck at tt with DOUT and CAR saved and the comparator's latch started with LQ high, both trees run at once on 8 cores at a load average of 2.3 to 2.9:
+
+| Quantity | 8d8733a | Now | Ratio |
+|---|---|---|---|
+| CPU a clock cycle at trtol 1, ngspice analysis time | 1.42 s | 1.13 s | 0.80 |
+| CPU a clock cycle at trtol 3 | 0.97 s | 0.87 s | 0.90 |
+| CPU a clock cycle as the benches run, trtol 1 before and trtol 3 now | 1.42 s | 0.87 s | 0.61 |
+| Newton iterations at trtol 1 and at trtol 3 | 49570, 35177 | 50085, 36006 | |
+
+The four runs gave the same 48 DOUT bits, and CAR lasted four clocks throughout. The new flops take about as many iterations as the latches, but the driver holds 64 fewer MOSFETs, so an iteration is cheaper. Without the latch's initial condition the first decision is taken from the latch's symmetric operating point, and the run at trtol 3 left that of trtol 1 after 40 cycles (`doc/failures.md`). A second pair of runs without it gave 0.91 at trtol 1 and 0.84 at trtol 3.
+
+Against e452ca5:
 
 | Quantity | e452ca5 | Now | Ratio |
 |---|---|---|---|
@@ -181,7 +192,7 @@ Every figure here is from the schematic, measured side by side with a landed com
 | Wall time of the 256-cycle `imbalance` transient at tt, -0.9 pF | 586 s | 428 s | 0.73 |
 | Wall time of the 835-cycle `testmode` transient at tt, still at trtol=1 | 1700 s | 1538 s | 0.90 |
 
-The gain came from trtol=3 and the corner at each mid-ramp of the clock (`doc/failures.md`). At -0.9 pF the imbalance bench read -0.8993 pF before and -0.8999 pF after, and the test-mode bench read COUNT 275 in both. In the clean-clone run of 6f6a5e2, however, the 256-cycle conversion at ff_hot and +0.45 pF lost a CAR step at trtol 3, so the transients are back at trtol 1 and keep only the clock's mid-ramp corners, whose saving at trtol 1 was not measured. The aim of half the landed commit's CPU a cycle is therefore not met. Most time points lie within 2 ns of a clock edge, and the carrier driver alone, or the comparator with the DAC alone, already needs three quarters of the whole circuit's points. A looser tolerance meets three limits: wrong comparator decisions from trtol 4, a carrier latch that flips while closed (once at trtol 3 at ff_hot, twice in eight runs at trtol 7 at tt), and resonator drift of 8 mV in 48 cycles at trtol 7.
+The gain came from trtol=3 and the corner at each mid-ramp of the clock (`doc/failures.md`). At -0.9 pF the imbalance bench read -0.8993 pF before and -0.8999 pF after, and the test-mode bench read COUNT 275 in both. In the clean-clone run of 6f6a5e2, however, the 256-cycle conversion at ff_hot and +0.45 pF lost a CAR step at trtol 3, so the transients went back to trtol 1 until the carrier flops were rebuilt, and they now run at trtol 3 again. The aim of half the landed commit's CPU a cycle is not met. Most time points lie within 2 ns of a clock edge, and the carrier driver alone, or the comparator with the DAC alone, already needs three quarters of the whole circuit's points. A looser tolerance meets two limits: wrong comparator decisions from trtol 4, and resonator drift of 8 mV in 48 cycles at trtol 7.
 
 An earlier comparison against 853b8cc, at tt:
 
