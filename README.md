@@ -170,7 +170,17 @@ Two parts are still open and listed in `signoff/pending`. The Q bank has no dumm
 
 ## Simulation cost
 
-Every figure here is from the schematic, measured side by side with a landed commit on the same busy machine, because machines differ. The latest comparison is against 8d8733a, whose carrier divider was built from NAND latches. Each row is the 48-cycle `power` deck at tt with DOUT and CAR saved and the comparator's latch started with LQ high, both trees run at once on 8 cores at a load average of 2.3 to 2.9:
+Every figure here is measured side by side with a landed commit on the same busy machine, because machines differ. A whole-circuit clock cycle as the benches now run it, with the drawn resonator's merged extraction, the clocked-inverter carrier flops and trtol 3, costs 0.44 of the CPU of commit 723c8bf, which ran Magic's netlist of one device per MIM unit, NAND-latch flops and trtol 1. This is the 48-cycle `power` deck at tt, two copies of each tree run at once on 8 cores at a load average of 2.7 to 4.1, on commit b3b3d7f:
+
+| Quantity | 723c8bf | b3b3d7f | Ratio |
+|---|---|---|---|
+| CPU a clock cycle, ngspice analysis time | 2.47 s, 2.61 s | 1.08 s, 1.14 s | 0.44 |
+| Newton iterations, accepted time points | 51213, 10476 | 37077, 7562 | 0.72 |
+| Supply current | 953.997 uA | 953.730 uA | |
+
+CAR lasted exactly four clocks throughout in both. Their DOUT bits differ, because the comparator's first decision is taken from its latch's symmetric operating point (`doc/failures.md`).
+
+The rows below are from the schematic. The comparison against 8d8733a, whose carrier divider was built from NAND latches, isolates the new flops and trtol 3. Each row is the 48-cycle `power` deck at tt with DOUT and CAR saved and the comparator's latch started with LQ high, both trees run at once on 8 cores at a load average of 2.3 to 2.9:
 
 | Quantity | 8d8733a | Now | Ratio |
 |---|---|---|---|

@@ -138,7 +138,7 @@ The operating point leaves the comparator's SR latch at its symmetric solution, 
 With the OTA drawn as wide single fingers and the new fixed part, the stability bench's operating point at ss_cold, -40 C, with both banks at code 0 failed its gmin and source stepping and settled with the second OTA out of its loop (cm1 at 42 deg, dm2 never crossing unity). Changing any one OTA device back to its earlier fingers moved the result either way, so the solve was marginal rather than the circuit wrong. The bench now starts every setting's operating point from nodesets of the chosen codes' solution, as the trim does, and reads 85 deg there.
 
 ## Carrier latch flipped at ff_hot at trtol 3
-In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, CAR held one half period of a single clock at 46 us in the 256-cycle conversion at ff_hot and +0.45 pF, and the estimator refused the run. The 48-cycle runs that chose trtol 3 were too short to show it. The transients are back at trtol 1, where no run at a locked corner has miscounted (the same case read 0.28% FS in the clean-clone run of 1dd4266), and the clock keeps its mid-ramp corners. The divider still depends on the step (see the crossed-corner case at ss, 125 C), so a flop that holds against a long step is the fix still to be made.
+In the clean-clone run of 6f6a5e2, with every converting transient at trtol 3, CAR held one half period of a single clock at 46 us in the 256-cycle conversion at ff_hot and +0.45 pF, and the estimator refused the run. The 48-cycle runs that chose trtol 3 were too short to show it. The transients are back at trtol 1, where no run at a locked corner has miscounted (the same case read 0.28% FS in the clean-clone run of 1dd4266), and the clock keeps its mid-ramp corners. The divider still depended on the step (see the crossed-corner case at ss, 125 C). Its flops are now clocked inverters that hold each level on a capacitor with no loop to regenerate (below), and the transients run at trtol 3 again.
 
 ## Mismatch samples without a trim on the extracted cell
 In the same run 4 of 40 samples at ss_cold found no trim: in two the first resonator's f0 at code 511 was 510 kHz and 1.03 MHz, and in two f0 did not fall steadily with the code. The OTA's gain at 500 kHz read 40.0 to 41.7 dB in all four, as in the passing samples. The schematic of the same OTA passed 40 of 40 samples.
@@ -146,4 +146,7 @@ In the same run 4 of 40 samples at ss_cold found no trim: in two the first reson
 The cause was the trim's operating point, not the OTA. On the extracted cell, gmin and source stepping failed in 39 of 40 samples, and ngspice took the point from its default 10 us transient. That left the bias block's VCM filter (2.4 MOhm and about 10 pF) partly charged, at 0.40 to 0.80 V, and VREF at 0.81 V. The nodesets carried that point into the AC runs, which fell back to the same transient wherever VCM stood near 0.4 V. There the common-mode amplifier's reference side was off, the outputs sat near 0.6 V and the tail node at 55 mV, and the bank switches had 0.62 V of gate drive instead of 0.91 V, so the bank barely switched (f0 of 1.03 MHz at code 511 in sample 16). All four failing samples had VCM between 0.40 and 0.42 V. The trim now runs that fallback transient for 300 us and refuses a point where VCM is more than 1 mV from VREF. With that, `signoff sim signoff/hoisense.toml mismatch --corner ss_cold` passed 40 of 40 samples on the extracted cell and 40 of 40 on the schematic, and the trim's codes at the three corners did not change.
 
 ## Carrier miscounted at ss, 125 C, 1.62 V
-Runs outside the locked corners, at ss, 125 C and 1.62 V with resistors and capacitors high, showed CAR periods of three clocks about once in 12 cycles of every converting transient at trtol 1, so the start-up and imbalance benches stopped at the estimator's check of CAR. A closed slave latch of a carrier flop flipped on one 1.7 ns step after a 6.5 ns step, while its delayed input began to move and its own inputs held still. The carrier alone counts four there, and a 2 ns step limit removed the flips, at 1.6 times the CPU of every transient. That limit was not adopted, and the case stays listed in `signoff/pending` until the flop no longer depends on the step.
+Runs outside the locked corners, at ss, 125 C and 1.62 V with resistors and capacitors high, showed CAR periods of three clocks about once in 12 cycles of every converting transient at trtol 1, so the start-up and imbalance benches stopped at the estimator's check of CAR. A closed slave latch of a carrier flop flipped on one 1.7 ns step after a 6.5 ns step, while its delayed input began to move and its own inputs held still. The carrier alone counts four there, and a 2 ns step limit removed the flips, at 1.6 times the CPU of every transient. That limit was not adopted. With the clocked-inverter flops below, the start-up bench there read 0.044% FS at trtol 3 with no step limit, and every CAR period of its 120 cycles lasted four clocks.
+
+## Carrier flops that hold on capacitance
+The divider's flops are now master-slave pairs of clocked inverters, each holding its level on an 18 fF MIM capacitor. A carrier driver alone, run for 700 cycles (300 of them with TEST high) at trtol 7 with a 10 ns step limit, counted exactly four at tt, ss_cold, ff_hot and ss, 125 C, 1.62 V, also with an unrelated source that shifts the time steps against the clock. The NAND-latch driver lost steps in 5 of the same 12 runs. Lowering xmu on the old driver did not cure it (a step was still lost at tt at xmu 0.4). Two faults came up on the way. First, with 0.15 um clock PMOS devices a held-low node rose to 0.71 V (slave) and 1.08 V (master) within one half period at ff_hot, because such a device leaks 146 nA there against 5 pA at 0.35 um, so the clock PMOS devices and the master's reset PMOS are 0.35 um long. Second, without the added capacitors clock feedthrough lifted a held-high slave node to 2.07 V at tt, 0.27 V above the supply, and the 18 fF keep the kicks to 38 to 66 mV. Because the count is held dynamically, CLK must keep running while RST_N is high.
