@@ -95,7 +95,7 @@ def margins(setting, vdd, name, nodesets):
             control += loop_control(stage, mode, run_index)
             run_index += 2
     text = "\n".join([f"* OTA loop gain {setting}", f'.include "{header}"', f'.include "{netlist}"', circuit(setting, vdd),
-                      *nodesets, ".control", *control, ".endc", ".end", ""])
+                      *nodesets, ".control", spice.SETTLED_OPERATING_POINT, *control, ".endc", ".end", ""])
     spice.run(text, name)
 
     result = {}

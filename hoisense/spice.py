@@ -18,7 +18,7 @@ FIRST_EDGE = 250e-9
 TRANSIENT_OPTIONS = ".options klu trtol=3"
 # When Newton, gmin and source stepping all fail, ngspice takes the operating point from a
 # transient of 10 us by default, which leaves the bias block's VCM filter (about 24 us) partly
-# charged. That transient therefore runs for 300 us.
+# charged. Every deck therefore runs that transient for 300 us.
 SETTLED_OPERATING_POINT = "optran 1 1 1 100n 300u 0"
 ERRORS = re.compile(r"(?im)^(error|.*simulation interrupted|.*singular matrix|.*timestep too small|.*no such vector|.*could not find)")
 
@@ -129,7 +129,7 @@ def deck(title, body, control, top=True):
     includes = [f'.include "{header}"', f'.include "{netlist}"']
     if top:
         includes.append(f'.include "{ROOT}/circuits/hoisense.spice"')
-    return "\n".join([f"* {title}", *includes] + body + [".control", *control, ".endc", ".end", ""])
+    return "\n".join([f"* {title}", *includes] + body + [".control", SETTLED_OPERATING_POINT, *control, ".endc", ".end", ""])
 
 
 def single_thread(folder):

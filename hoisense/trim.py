@@ -34,7 +34,7 @@ class Trimmer:
             body = spice.dut(spice.Setting(extra=["iinject sns_n sns_p dc 0 ac 1"]), vdd, clock=False)
         body = body + [".options klu"]
         nodesets = operating_point(body, f"{name}_op", top)
-        self.session = spice.Session(spice.deck("resonator AC", body + nodesets, [spice.SETTLED_OPERATING_POINT], top), name)
+        self.session = spice.Session(spice.deck("resonator AC", body + nodesets, [], top), name)
 
     def close(self):
         self.session.close()
@@ -83,7 +83,7 @@ def operating_point(body, name, top=True):
     iterations of gmin stepping, and every AC run solves its operating point anew. The
     nodesets are released before the solution converges, so they change no answer.
     """
-    log = spice.run(spice.deck("resonator operating point", body, [spice.SETTLED_OPERATING_POINT, "op", "print all"], top), name)
+    log = spice.run(spice.deck("resonator operating point", body, ["op", "print all"], top), name)
     found = re.findall(r"(?m)^([a-z0-9_.]+) = ([-+0-9.eE]+)$", log)
     if len(found) < 100:
         raise spice.SimulationError(f"{name} printed {len(found)} node voltages")
