@@ -156,7 +156,7 @@ xcqpn4 MN CQPN4 sky130_fd_pr__cap_mim_m3_1 w=3.385 l=3.385 m=32 mult=32
 xsqpn4 CQPN4 VGN QTB4 VDD resonator_switch units=32
 
 * test-mode amplitude limiter
-xlim OUTP OUTN MP MN TEST IB VDD VSS resonator_limiter
+xlim OUTP OUTN MP MN VGP VGN TEST IB VDD VSS resonator_limiter
 
 .ends resonator
 
@@ -179,7 +179,7 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * opposite virtual ground through Cp, which damps the resonator with a third of the frequency
 * shift of a conductance across Rn. The gate sits one replica gate-source voltage below the
 * outputs' common mode, so the current grows exponentially once a terminal rises above it.
-.subckt resonator_limiter OUTP OUTN MP MN TEST IB VDD VSS
+.subckt resonator_limiter OUTP OUTN MP MN VGP VGN TEST IB VDD VSS
 xlp OUTP GL MN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ wide to stay in weak inversion at the limit
 xln OUTN GL MP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
@@ -200,4 +200,20 @@ xmk SK IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=
 
 * gate to VDD outside test mode
 xmoff GL TEST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Growth path, test mode only
+* A conductance from each output to the virtual ground on its own positive-feedback side adds
+* negative damping of Rn/R in 1/Q whatever the frequency code. The Q bank's reach shrinks as the
+* frequency bank fills, and at ss_cold Q code 31 alone no longer outgrew the limiter's small-signal
+* damping. This path also pulls the frequency down by about the shift that the limiter adds.
+xrgp1 OUTP GP1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220 $ four 300 kOhm units, 1/Q about -0.014
+xrgp2 GP1 GP2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgp3 GP2 GP3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgp4 GP3 GP4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgn1 OUTN GN1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgn2 GN1 GN2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgn3 GN2 GN3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xrgn4 GN3 GN4 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=220
+xsgp GP4 TESTB VGP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch at the virtual ground, so the off chain only loads the output
+xsgn GN4 TESTB VGN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends resonator_limiter
