@@ -2,6 +2,7 @@
 """Production test mode"""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -47,6 +48,21 @@ def counter_lines(vdd):
     return COUNTER.format(half=vdd / 2, vdd=vdd, bits=bits, outs=outs, loads=loads).split("\n")
 
 
+# Analog nodes whose clock-held operating point guides the transient's
+ANALOG_NODES = re.compile(r"^(xdut\.(xres[12]|xbias)\.|xdut\.(vcm|ib[12]|outp[12]|outn[12]|vgp[12]|vgn[12])$|vref$|iref$|sns_[pn]$)")
+
+
+def start_nodesets(setting, vdd, name):
+    """Nodesets on the analog nodes from an operating point of the same setting with the clock held.
+
+    Started from zero, the transient's operating point at ss_cold landed with VCM near 0.42 V or
+    failed, and the first resonator spent about 20 us recovering, which swallowed the kick.
+    The clock, carrier, comparator and DAC nodes are left free to settle with CLK low.
+    """
+    found = trim.operating_point(spice.dut(setting, vdd, clock=False) + [".options klu"], name)
+    return [line for line in found if ANALOG_NODES.search(line[len(".nodeset v("):line.index(")")])]
+
+
 def run_test_mode(setting, vdd, name="testmode"):
     """TEST high from the start with a current pulse into the sense pins as the kick.
 
@@ -68,6 +84,7 @@ def run_test_mode(setting, vdd, name="testmode"):
     # A current pulse starts the oscillation well below the limiter's level. An initial condition
     # on the outputs would saturate the OTA and start it near the limiter instead.
     body = spice.dut(setting, vdd, reset_release=release) + counter_lines(vdd) + [".options klu"]
+    body += start_nodesets(setting, vdd, f"{name}_op")
     body.append(f"ikick sns_n sns_p pulse(0 {KICK_CURRENT} {KICK_START} 10n 10n {KICK_WIDTH} 1)")
     code = " + ".join(f"{1 << bit}*v(count{bit})" for bit in range(10))
     # Leave trtol at 1, where the counter's A devices put it. With set xtrtol=7 COUNT read 271
