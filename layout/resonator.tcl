@@ -616,11 +616,14 @@ mos lim_scn pfet_01v8_lvt 1 0.35 1 {LCN LCM} {TESTB} VDD
 mos lim_s nfet_01v8 0.42 0.15 1 {LGL LSK} {TEST} VSS
 mos lim_k nfet_01v8 0.42 8 1 {LSK VSS} {IB} VSS
 mos lim_off pfet_01v8 1 0.15 1 {LGL VDD} {TEST} VDD
+
+# Growth path from each output to its own positive-feedback virtual ground
 foreach side {P N} {
     set chain [list OUT$side LG${side}1 LG${side}2 LG${side}3 LG${side}4]
     for {set k 1} {$k <= 4} {incr k} { res lim_g[string tolower $side]$k 0p35 220 [lindex $chain [expr {$k - 1}]] [lindex $chain $k] }
     mos lim_sg[string tolower $side] pfet_01v8_lvt 1 0.35 1 [list LG${side}4 VG$side] {TESTB} VDD
 }
+
 inverter tinv TEST TESTB
 
 # Fixed Cn and Cp from large units below the top channel: per half, Cp twice Cn's units
