@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoisense import spice, trim  # noqa: E402
 from hoisense.loop import FS  # noqa: E402
 
-GROW = 320
+# The swing came within 1% of the limiter's level 212 cycles after the kick at ss_cold, the slowest corner
+GROW = 240
 WINDOW = 512
 OFFSET_CODES = -40
 KICK_CURRENT = 1.2e-6
