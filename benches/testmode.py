@@ -88,9 +88,11 @@ def run_test_mode(setting, vdd, name="testmode"):
     body += start_nodesets(setting, vdd, f"{name}_op")
     body.append(f"ikick sns_n sns_p pulse(0 {KICK_CURRENT} {KICK_START} 10n 10n {KICK_WIDTH} 1)")
     code = " + ".join(f"{1 << bit}*v(count{bit})" for bit in range(10))
-    # Leave trtol at 1, where the counter's A devices put it. With set xtrtol=7 COUNT read 271
-    # against 274 at tt and 165 against 237 at ff_hot, where the swing crossed zero 273 and 237 times.
+    # The counter's A devices pull trtol down to 1 unless xtrtol is set, so set it to the other
+    # transients' 3. With xtrtol=7 COUNT read 271 against 274 at tt and 165 against 237 at ff_hot,
+    # where the swing crossed zero 273 and 237 times.
     control = [
+        f"set xtrtol={spice.TRUNCATION_TOLERANCE}",
         "save v(xdut.outp1) v(xdut.outn1) v(dout) v(done) " + " ".join(f"v(count{bit})" for bit in range(10)),
         f"tran 2n {stop} 0 10n",
         f"let code = ({code}) / {vdd}",

@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The test-mode limiter across the OTA outputs lowered the OTA's gain, added negative damping and let the OTA clip, which set the frequency.
      - major
      - Replica-biased PMOS from each output to the opposite Rp-Cp midpoint add damping through Cp. Its resistors open while TEST is low. The bench runs the tester's procedure (Q code 31, the other resonator at 0, FTRIM1 40 codes off) from a current kick and refuses COUNT unless the swing grows and holds.
-     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3% On the extracted cell in the clean-clone run of 6f6a5e2: +0.43% (tt) and +0.60% (ff_hot), while at ss_cold the oscillation died out, because Q code 31 gives only Q = -100 there (``signoff/pending``).
+     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3%. On the extracted cell in the clean-clone run of 6f6a5e2: +0.43% (tt) and +0.60% (ff_hot), while at ss_cold the oscillation died out, because Q code 31 gives only Q = -100 there. A TEST-switched 1.2 MOhm path from each output to its own positive-feedback virtual ground now adds about -0.014 to 1/Q at every code, and the bench starts from nodesets of a clock-held operating point and grows for 240 cycles. ``signoff sim`` on the extracted cell at xtrtol 3, outside CI: -0.355% (ss_cold), -0.301% (tt), -0.101% (ff_hot), window swing 0.116, 0.123 and 0.172 V per side.
    * - DR19
      - The stability bench held FTRIM 256 and QTRIM 12, while the chosen codes reach both ends of the bank.
      - major

@@ -15,7 +15,8 @@ FIRST_EDGE = 250e-9
 # settle it on the wrong side: for inputs up to 160 mV at the default trtol of 7, and 26 mV at
 # ss_cold at trtol 4. Hold trtol at 3, the loosest setting at which the comparator decides as at
 # trtol 1. The carrier flops store on capacitance without a latch, so they set no limit here.
-TRANSIENT_OPTIONS = ".options klu trtol=3"
+TRUNCATION_TOLERANCE = 3
+TRANSIENT_OPTIONS = f".options klu trtol={TRUNCATION_TOLERANCE}"
 # When Newton, gmin and source stepping all fail, ngspice takes the operating point from a
 # transient of 10 us by default, which leaves the bias block's VCM filter (about 24 us) partly
 # charged. Every deck therefore runs that transient for 300 us.

@@ -54,7 +54,7 @@ The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 co
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
 (3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources, on commit 21981b6 (codes 444, 217 and 62).
 (4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session. Four samples found no trim (`doc/failures.md`).
-(5) `testmode` bench: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 320 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
+(5) `testmode` bench: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 240 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
 (6) `stability` bench: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
 (7) `power` bench: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
 (8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
@@ -103,7 +103,7 @@ The analog top level is `circuits/hoisense.spice`. The counter is synthesisable 
 |---|---|---|
 | FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 42.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. The fixed part is worth about 305 units at tt (295 to 316 over the corners), so the LSB is about 0.33% of it. |
 | QTRIM1, QTRIM2 | 5 | Q bank. Each step adds 50 fF to Cp and removes 25 fF from Cn, which lowers the damping with little change of f0. Code 0 is damped at every corner and code 31 oscillates. |
-| TEST | 1 | High: DAC parked, carrier held, limiter on, counter running. Low: the limiter is disconnected. |
+| TEST | 1 | High: DAC parked, carrier held, limiter and growth path on, counter running. Low: the limiter and the growth path are disconnected. |
 
 In normal operation each resonator uses the frequency code nearest fs/4 and the highest Q code that is still damped.
 
@@ -111,7 +111,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. The resonator oscillates near its centre frequency, held to 0.09 to 0.18 V per side by the limiter (`testmode` bench, schematic, in the clean-clone run of 1fd1ab5), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on commit 4ac0c1e outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
 
 ## Tools and commands
 
@@ -144,7 +144,7 @@ bash scripts/setup.sh && make check
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
 | `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
 
-Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), so trtol 3 is the loosest setting the benches can use. The carrier divider sets no limit. Its flops are clocked inverters that hold each level on an 18 fF capacitor with no loop to regenerate, so a long step across an edge of a flop's input cannot flip it, as it flipped the earlier NAND latches (`doc/failures.md`).
+Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), so trtol 3 is the loosest setting the benches can use. The test-mode bench sets xtrtol to 3 as well, because its XSPICE counter otherwise pulls trtol down to 1, and its COUNT, swing and frequency errors at the three corners were those of trtol 1 at about half the time (633 to 694 s against 1149 to 1313 s for the 755-cycle transient, not side by side). The carrier divider sets no limit. Its flops are clocked inverters that hold each level on an 18 fF capacitor with no loop to regenerate, so a long step across an edge of a flop's input cannot flip it, as it flipped the earlier NAND latches (`doc/failures.md`).
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 

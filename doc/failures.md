@@ -84,7 +84,7 @@ Diodes across the outputs only lowered the OTA's gain, which adds negative dampi
 An initial condition on the outputs broke the OTA's loop at the operating point and saturated it, so the oscillation started near the limiter's level and the growth check proved nothing. A 1.2 uA, 1 us current pulse into the sense pins now starts it at 0.04 to 0.06 V.
 
 ## Test-mode count with xtrtol=7
-With the XSPICE truncation tolerance at 7 the counter read 271 for 273 toggles at tt and 165 for 237 at ff_hot, the same wrong comparator decisions as above. The test-mode bench keeps trtol=1, as ngspice sets it whenever XSPICE devices are present.
+With the XSPICE truncation tolerance at 7 the counter read 271 for 273 toggles at tt and 165 for 237 at ff_hot, the same wrong comparator decisions as above. The test-mode bench therefore sets xtrtol to 3, the tolerance of every other transient.
 
 ## Limiter resistors upset the trim's operating point
 The limiter's 300 kOhm common-mode resistors join both outputs. With TEST low they let the AC operating point at ss_cold, code 8, settle in a stuck state of the OTA, and the largest bank step read 272%. A PMOS switch driven by TESTB now opens each resistor outside test mode.
@@ -150,3 +150,9 @@ Runs outside the locked corners, at ss, 125 C and 1.62 V with resistors and capa
 
 ## Carrier flops that hold on capacitance
 The divider's flops are now master-slave pairs of clocked inverters, each holding its level on an 18 fF MIM capacitor. A carrier driver alone, run for 700 cycles (300 of them with TEST high) at trtol 7 with a 10 ns step limit, counted exactly four at tt, ss_cold, ff_hot and ss, 125 C, 1.62 V, also with an unrelated source that shifts the time steps against the clock. The NAND-latch driver lost steps in 5 of the same 12 runs. Lowering xmu on the old driver did not cure it (a step was still lost at tt at xmu 0.4). Two faults came up on the way. First, with 0.15 um clock PMOS devices a held-low node rose to 0.71 V (slave) and 1.08 V (master) within one half period at ff_hot, because such a device leaks 146 nA there against 5 pA at 0.35 um, so the clock PMOS devices and the master's reset PMOS are 0.35 um long. Second, without the added capacitors clock feedthrough lifted a held-high slave node to 2.07 V at tt, 0.27 V above the supply, and the 18 fF keep the kicks to 38 to 66 mV. Because the count is held dynamically, CLK must keep running while RST_N is high.
+
+## Test-mode oscillation died at ss_cold on the extracted cell
+At ss_cold the frequency bank sits at code 404 and holds about twice the capacitance it holds at ff_hot, so the Q bank's span from code 0 to 31 shrank to 0.048 in 1/Q (0.104 at ff_hot), and code 31 reached only -0.010. The limiter takes back +0.0075 at zero swing, so in test mode the first resonator's Q was -410 on the extracted cell, and the swing crept from 0.030 to 0.040 V in 150 us. Halving the limiter's replica current only reached Q = -184 and raised the ff_hot swing towards the bench's 0.25 V limit. A TEST-switched path of four 300 kOhm units from each output to its own positive-feedback virtual ground now adds about -0.014 to 1/Q at every frequency code, because a resistor ratio sets it, and Q in test mode at ss_cold is -62. With TEST low it is open, and Q at codes 0 and 31 did not move (26.0 and -100.0).
+
+## Test-mode transient started from a false operating point
+In the failing ss_cold run the transient's operating point had fallen back to ngspice's 10 us transient, with VCM at 0.417 V and VREF at 0.81 V. The first resonator damped the kick from 26 mV to 2 mV in about 20 us, at a Q of roughly 6, before the swing grew at the Q the AC runs predict, and with the growth path added that operating point failed outright. The bench now sets nodesets on the analog nodes from an operating point of the same setting with the clock held, and every deck runs the fallback transient for 300 us.
