@@ -111,7 +111,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on commit 4ac0c1e outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on the code of commit 32c88bc outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
 
 ## Tools and commands
 
