@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Crossed corners: at ss, 125 C, 1.62 V with resistors and capacitors high, CAR lasted three clocks about once in 12 cycles, and the start-up and imbalance benches stopped.
      - major
      - A closed slave latch of the NAND-latch divider flipped on one long step while its delayed input moved, and a 2 ns step limit removed it at 1.6 times the CPU of every transient. The divider's flops are now clocked inverters that hold their levels on capacitors (DR22).
-     - Runs outside CI at five crossings on commit 5dc36f7 (README, Outside the locked corners). Every other bench met its limits at every crossing, with the lowest phase margin 65.7 deg at ff, 125 C, 1.62 V, resistors and capacitors low. With the new flops, outside CI at this crossing: ``startup`` at trtol 3 read 0.044% FS with CAR at four clocks over all 120 cycles, and 200-cycle whole-circuit runs (schematic) kept CAR at four clocks at trtol 3 and 7, where the NAND-latch divider gave five one-clock half periods at trtol 3. The imbalance bench was not rerun. Still listed in ``signoff/pending``.
+     - Runs outside CI at five crossings on commit 5dc36f7 (README, Outside the locked corners). Every other bench met its limits at every crossing, with the lowest phase margin 65.7 deg at ff, 125 C, 1.62 V, resistors and capacitors low. With the new flops, outside CI at this crossing: ``startup`` at trtol 3 read 0.044% FS with CAR at four clocks over all 120 cycles, and 200-cycle whole-circuit runs (schematic) kept CAR at four clocks at trtol 3 and 7, where the NAND-latch divider gave five one-clock half periods at trtol 3. On commit a8e35ec, with the drawn cell's merged extraction, the short benches and both imbalance points at all five crossings met every limit, with every CAR period four clocks and the lowest phase margin 59.3 deg at ff, 125 C, 1.62 V, resistors and capacitors low (README, Outside the locked corners).
    * - DR31
      - The benches' own ngspice decks set no thread count, so each run took about two threads and a busy CI run oversubscribed the cores.
      - minor

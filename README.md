@@ -65,17 +65,17 @@ The figures of the real-number model (peak SNDR, thermal SNR, model centre frequ
 
 ## Outside the locked corners
 
-The short benches were also run once outside CI, at five crossings of the specification's ranges that the locked corners do not cover, on commit 5dc36f7 with every block from its schematic. Every figure met its limit except at X4, where the divider of the carrier driver miscounted.
+The short benches were also run once outside CI, at five crossings of the specification's ranges that the locked corners do not cover, on commit a8e35ec with the project's merged extraction of the drawn resonator and every other block from its schematic. Every figure met its limit, and every CAR period lasted exactly four clocks (12 periods in each power deck, 64 in each imbalance run and 30 in each start-up run).
 
-| Crossing | Process, supply, temperature, passives | f0 after trim, largest step (%) | Worst phase margin (deg) | Power (mW) | Start-up error (% FS) | CAR period (clocks) |
-|---|---|---|---|---|---|---|
-| X1 | ss, 1.62 V, -40 C, high | +0.026, 0.270 | 81.0 | 1.51 | 1.04 | 4 |
-| X2 | ff, 1.62 V, 125 C, high | -0.042, 0.269 | 77.4 | 1.57 | 0.54 | 4 |
-| X3 | ff, 1.62 V, 125 C, low | +0.054, 0.264 | 65.7 | 1.57 | 0.58 | 4 |
-| X4 | ss, 1.62 V, 125 C, high | +0.081, 0.268 | 76.1 | 1.54 | stopped | 3 or 4 |
-| X5 | ff, 1.98 V, -40 C, low | -0.028, 0.267 | 73.4 | 1.88 | 0.06 | 4 |
+| Crossing | Process, supply, temperature, passives | f0 after trim, largest step (%) | Worst phase margin (deg) | Power (mW) | Start-up error (% FS) | CAR period (clocks) | Drawn cell f0 (%) | Imbalance at -0.9, +0.45 pF (% FS) |
+|---|---|---|---|---|---|---|---|---|
+| X1 | ss, 1.62 V, -40 C, high | -0.022, 0.469 | 76.0 | 1.55 | 1.10 | 4 | -0.010 | 0.53, 0.38 |
+| X2 | ff, 1.62 V, 125 C, high | -0.003, 0.465 | 68.2 | 1.57 | 0.35 | 4 | -0.033 | 0.49, 0.19 |
+| X3 | ff, 1.62 V, 125 C, low | +0.129, 0.485 | 59.3 | 1.57 | 0.20 | 4 | +0.092 | 0.38, 0.22 |
+| X4 | ss, 1.62 V, 125 C, high | -0.052, 0.463 | 67.7 | 1.57 | 0.69 | 4 | -0.050 | 0.39, 0.23 |
+| X5 | ff, 1.98 V, -40 C, low | -0.030, 0.482 | 64.9 | 1.88 | 0.31 | 4 | -0.041 | 0.45, 0.21 |
 
-At X4 a closed slave latch of the carrier divider flipped on one long time step of the whole-circuit transient, about once in 12 cycles, so the start-up and imbalance benches stopped at the estimator's check of CAR. The carrier driver alone counts four there, and with a 2 ns step limit the start-up run read 0.62% FS and the imbalance 0.29% (-0.9 pF) and 0.01% FS (+0.45 pF), at 1.6 times the CPU of every transient. With the divider rebuilt from clocked-inverter flops (see Benches), the start-up bench at X4 read 0.044% FS at trtol 3 with no step limit, and every CAR period of its 120 cycles lasted four clocks (outside CI, with the drawn cell's merged extraction). The imbalance bench was not rerun at X4. Imbalance was not run at X1, X3 and X5, and the test-mode and mismatch benches at no crossing.
+The smallest margin is that of the second resonator's differential loop at X3, 4.3 degrees above its limit. An earlier run of the same crossings on commit 5dc36f7, with every block from its schematic, failed at X4 only, where a closed latch of the old carrier divider flipped on a long time step and CAR lasted three clocks about once in 12 cycles. The divider's flops now hold on capacitance (`doc/failures.md`). The test-mode and mismatch benches were not run at the crossings.
 
 ## Interface
 
