@@ -156,3 +156,6 @@ At ss_cold the frequency bank sits at code 404 and holds about twice the capacit
 
 ## Test-mode transient started from a false operating point
 In the failing ss_cold run the transient's operating point had fallen back to ngspice's 10 us transient, with VCM at 0.417 V and VREF at 0.81 V. The first resonator damped the kick from 26 mV to 2 mV in about 20 us, at a Q of roughly 6, before the swing grew at the Q the AC runs predict, and with the growth path added that operating point failed outright. The bench now sets nodesets on the analog nodes from an operating point of the same setting with the clock held, and every deck runs the fallback transient for 300 us.
+
+## Miller fault refused under the project's extraction
+With the project's own extraction, signoff simulates the netlist only when it matches the schematic, so the layout-only Miller fault stopped every stability run ("not an extraction of this cell") and was not counted as caught. The fault now leaves the Miller unit out of the schematic too, which LVS cannot see, and pm_dm_res1 catches it at ss_cold, 125 C (54.30 deg against 55). A slip in the drawing alone is caught by LVS, as the open-unit fault of `signoff/resonator.toml` shows.
