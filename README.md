@@ -22,44 +22,42 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 - Single-amplifier resonators on fully differential two-stage Miller OTAs with continuous-time common-mode feedback.
 - 9-bit frequency bank (binary, scales Cn and Cp together) and 5-bit Q bank (each step adds u to Cp and removes u/2 from Cn) in each resonator.
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
-- 1.62 to 1.98 V, -40 to 125 C, 1.71 mW at 1.8 V (schematic, results table below).
+- 1.62 to 1.98 V, -40 to 125 C, 1.73 mW at 1.8 V (extracted resonators, results table below).
 - First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS, and simulated from its extracted netlist in every whole-circuit bench.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6f6a5e2 on 8 cores (`signoff run signoff/hoisense.toml` and `signoff run signoff/resonator.toml`). Every whole-circuit bench simulated the first and second resonators from the drawn cell's extracted netlist and every other block from its schematic in `circuits/`. In that run the converting transients stepped at trtol 3. They went back to trtol 1 after it and are at trtol 3 again since the carrier flops were rebuilt (see Benches). The imbalance, swing, power and start-up rows below come from a second clean-clone run, of commit 1dd4266 at trtol 1, whose imbalance, power, start-up and mismatch benches had finished when this was written; its test-mode runs and the rest had not. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). The first run ended SIGNOFF FAIL on three rows: the imbalance at ff_hot and +0.45 pF, refused at trtol 3 (9) and met at trtol 1 in the second run, and the mismatch yield and the test-mode frequency at ss_cold, which are listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 1b12cfe on 8 cores, which ended SIGNOFF OPEN for `signoff/hoisense.toml` (only the real-number model's and the counter's rows are open) and SIGNOFF PASS for `signoff/resonator.toml`. Every whole-circuit bench simulated both resonators from the drawn cell's extracted netlist (the project's own extraction, see Layout) and every other block from its schematic in `circuits/`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.61 | 0.18 | 0.28 | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.20 | 0.46 | 0.65 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.20, 0.19 | 0.23, 0.23 | 0.27, 0.26 | | V |
-| Centre frequency of resonator 1 after trim (2) | +0.038 | -0.034 | -0.026 | +/-1 | % |
-| Centre frequency after trim, drawn cell alone (3) | +0.041 | -0.040 | +0.073 | +/-1 | % |
+| Imbalance error at +0.45 pF, 256 cycles (1) | 0.60 | 0.25 | 0.21 | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | 1.17 | 0.43 | 0.56 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.18, 0.17 | 0.23, 0.23 | 0.26, 0.27 | | V |
+| Centre frequency of resonator 1 after trim (2) | +0.035 | -0.036 | -0.028 | +/-1 | % |
+| Centre frequency after trim, drawn cell alone (3) | +0.046 | -0.041 | -0.074 | +/-1 | % |
 | Largest step between adjacent frequency codes (2) | 0.492 | 0.471 | 0.466 | 1 | % |
 | Centre frequency before trim, middle code (2) | +29.5 | -6.5 | -32.3 | reported | % |
 | Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 217, 20 | 63, 19 | 0 to 511, 0 to 31 | |
-| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -87, 1499 | 24, -42, 4364 | 17, -28, 1000 | | |
-| f2 - f1 at the chosen codes (2) | -0.079 | -0.017 | +0.208 | | % |
-| Mismatch samples passing at 1.62 V, -40 C (4) | 36 of 40 (both runs) | | | 39 of 40 | |
-| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.6 | | | 34 | dB |
-| Test-mode frequency against AC centre frequency (5) | refused (10) | +0.43 | +0.60 | +/-1 | % |
-| Test-mode swing per side over the counted window (5) | 0.003 to 0.009 | 0.085 | 0.146 | | V |
-| Phase margin, differential, worst of -40/27/125 C (6) | 65.1, 59.2 | 68.2, 63.2 | 72.7, 68.3 | 55 | deg |
-| Phase margin, common mode, worst of -40/27/125 C (6) | 76.9, 78.1 | 80.1, 81.2 | 74.9, 74.4 | 55 | deg |
+| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -87, 1467 | 24, -42, 4843 | 17, -28, 1029 | | |
+| f2 - f1 at the chosen codes (2) | +0.013 | -0.017 | +0.208 | | % |
+| Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 | | | 39 of 40 | |
+| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.9 | | | 34 | dB |
+| Test-mode frequency against AC centre frequency (5) | -0.355 | -0.301 | -0.101 | +/-1 | % |
+| Test-mode swing per side over the counted window (5) | 0.116 | 0.123 | 0.171 to 0.173 | | V |
+| Phase margin, differential, worst of -40/27/125 C (6) | 65.0, 59.1 | 68.1, 63.1 | 72.6, 68.1 | 55 | deg |
+| Phase margin, common mode, worst of -40/27/125 C (6) | 76.6, 77.8 | 79.9, 81.0 | 82.4, 83.4 | 55 | deg |
 | Power while converting (7) | | 1.73 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (8) | 0.08 | | | 10 | % FS |
+| Imbalance error after a supply ramp from zero (8) | 0.20 | | | 10 | % FS |
 
 (1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
-(3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources, on commit 21981b6 (codes 444, 217 and 62).
-(4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session. Four samples found no trim (`doc/failures.md`).
+(3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources.
+(4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session.
 (5) `testmode` bench: the tester's procedure with FTRIM1 40 codes away from the trimmed code, QTRIM1 at 31, QTRIM2 at 0, a 1.2 uA kick into the sense pins, 240 cycles of growth and one 512-cycle window of the counter in Icarus through d_cosim. The AC reference is the first resonator at the same frequency code and its normal-operation Q code.
 (6) `stability` bench: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
 (7) `power` bench: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
 (8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
-(9) In the first run, at trtol 3, CAR held one half period of a single clock at 46 us, a flip of a closed carrier latch, and the estimator refused the run.
-(10) The oscillation died out after the kick, because Q code 31 gives only Q = -100 at that frequency code, too little against the limiter's damping at small swing.
 
 The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
 
@@ -129,7 +127,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout (`make layout`) before `signoff run`. The clean-clone run of commit 6f6a5e2 took 63 minutes on 8 cores, against an aim of 30, and ended SIGNOFF FAIL on `signoff/hoisense.toml`, so `make` stopped before `signoff/resonator.toml`. Its spec check took 47 minutes and its fault check, which rebuilds the layout and reruns the stability bench at every corner and temperature, 15. The test-mode transients took 27 to 28 minutes of the bench's 90-minute limit and the imbalance runs about 18 minutes of 40. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 1b12cfe took 1681 s (28 minutes) on 8 cores, within the aim of 30. Its spec check of `signoff/hoisense.toml` took 1218 s and its fault check 227 s, and `signoff/resonator.toml` took about 4 minutes. The 256-cycle imbalance transients took up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
 
 ## Benches
 
@@ -160,13 +158,15 @@ The simulated netlist is the project's own extraction, named by the `extracted` 
 - The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
 - The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
 
-The cell measures 1022 x 1177 um (1.20 mm2), and its extracted wiring adds 35.0 pF. The extracted netlist holds 3374 MIM units, 131 MOSFETs, 53 resistors and 986 wiring capacitors, against 116 MOSFET instances in the schematic (`signoff run signoff/resonator.toml` on commit 21981b6).
+The cell covers 1.21 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 1b12cfe), and its extracted wiring adds 35.3 pF. Magic's extraction holds 3374 MIM units, 133 MOSFETs, 61 resistors and 1072 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 69 devices.
 
 ![Resonator layout](doc/resonator_layout.png)
 
 The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
 
-Two parts are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other. The extracted cell costs 1.31 times the schematic's CPU in a whole-circuit transient, against an aim of 1.5. In one side-by-side run of the 48-cycle `power` deck at tt (outside CI, on commit a97b318), ngspice's analysis time was 70.8 s with the schematic, 125.4 s with Magic's netlist of one device per MIM unit (1.77 times) and 92.9 s with the merged netlist, at equal iteration counts (50310, 51213 and 51169) and a supply current equal to 7 digits between the two extractions.
+Two parts of the matching are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and the frequency bank's bits are not common-centroid with each other.
+
+The extracted cell costs 1.31 times the schematic's CPU in a whole-circuit transient, against an aim of 1.5. In one side-by-side run of the 48-cycle `power` deck at tt (outside CI, on commit a97b318), ngspice's analysis time was 70.8 s with the schematic, 125.4 s with Magic's netlist of one device per MIM unit (1.77 times) and 92.9 s with the merged netlist, at equal iteration counts (50310, 51213 and 51169) and a supply current equal to 7 digits between the two extractions.
 
 ## Simulation cost
 
