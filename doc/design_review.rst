@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
      - blocker
      - Low-threshold first-stage loads and common-mode diodes with 0.3 V source resistors put CMC at 0.63 V at ss_cold. A long start-up detector and a weak kick keep one operating point at ff_hot and ss_cold.
-     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched. On the extracted cell in the clean-clone run of 6f6a5e2, 36 of 40: four samples found no trim, because the trim's operating point fell back to a 10 us transient that left VCM at 0.40 V. With a 300 us fallback and a check that VCM sits at VREF, 40 of 40 in ``signoff sim`` at ss_cold on commit b5f88e5, outside CI.
+     - ``mismatch`` at ss_cold, 40 samples: 40 of 40 in the clean-clone CI run of commit 1fd1ab5, OTA gain at 500 kHz 40.6 dB or more read in place. Seeds 2 and 18, which latched before, pass. In the OTA's own fixture the same 40 seeds gave 41.0 to 42.0 dB with none latched. On the extracted cell in the clean-clone run of 6f6a5e2, 36 of 40: four samples found no trim, because the trim's operating point fell back to a 10 us transient that left VCM at 0.40 V. With a 300 us fallback and a check that VCM sits at VREF, 40 of 40 in ``signoff sim`` at ss_cold on commit b5f88e5, outside CI, and 40 of 40 in the clean-clone CI run of 1b12cfe, least OTA gain 39.9 dB.
    * - DR16
      - Multiplied MOSFETs had ``m`` without ``mult``, so the kit drew one mismatch value with one finger's sigma.
      - major
@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The test-mode limiter across the OTA outputs lowered the OTA's gain, added negative damping and let the OTA clip, which set the frequency.
      - major
      - Replica-biased PMOS from each output to the opposite Rp-Cp midpoint add damping through Cp. Its resistors open while TEST is low. The bench runs the tester's procedure (Q code 31, the other resonator at 0, FTRIM1 40 codes off) from a current kick and refuses COUNT unless the swing grows and holds.
-     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3%. On the extracted cell in the clean-clone run of 6f6a5e2: +0.43% (tt) and +0.60% (ff_hot), while at ss_cold the oscillation died out, because Q code 31 gives only Q = -100 there. A TEST-switched 1.2 MOhm path from each output to its own positive-feedback virtual ground now adds about -0.014 to 1/Q at every code, and the bench starts from nodesets of a clock-held operating point and grows for 240 cycles. ``signoff sim`` on the extracted cell at xtrtol 3, outside CI: -0.355% (ss_cold), -0.301% (tt), -0.101% (ff_hot), window swing 0.116, 0.123 and 0.172 V per side.
+     - ``testmode`` at three corners: +0.18% (ss_cold), +0.14% (tt) and +0.54% (ff_hot) in the same run, with the window swing at 0.09 to 0.18 V per side and steady within 3%. On the extracted cell in the clean-clone run of 6f6a5e2: +0.43% (tt) and +0.60% (ff_hot), while at ss_cold the oscillation died out, because Q code 31 gives only Q = -100 there. A TEST-switched 1.2 MOhm path from each output to its own positive-feedback virtual ground now adds about -0.014 to 1/Q at every code, and the bench starts from nodesets of a clock-held operating point and grows for 240 cycles. ``signoff sim`` on the extracted cell at xtrtol 3, outside CI: -0.355% (ss_cold), -0.301% (tt), -0.101% (ff_hot), window swing 0.116, 0.123 and 0.172 V per side. The clean-clone CI run of 1b12cfe read the same three values.
    * - DR19
      - The stability bench held FTRIM 256 and QTRIM 12, while the chosen codes reach both ends of the bank.
      - major
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Five of six imbalance runs hit the bench's 40-minute limit on a machine a quarter busier, so CI passed or failed with the load.
      - major
      - Bank switches as one PMOS each, trim operating points from nodesets, and a test-mode run in under half its limit.
-     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient cost 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half, and trtol 3 was taken back until the carrier flops were rebuilt (DR22). At trtol 3 with the new flops, the 48-cycle deck at tt costs 0.61 of 8d8733a's CPU at trtol 1, side by side.
+     - The 48-cycle deck at tt costs 0.92 of the landed commit's CPU, side by side, so the aim of one half is not met (DR24). An operating point takes 829 Newton iterations instead of 2394, a trim search 18 to 25 s. The clean-clone CI run took 36 minutes on 8 cores, its test-mode runs 20 minutes of their 60-minute limit and its imbalance runs 12 of 40. With trtol=3 and a corner at each mid-ramp of the clock, the 48-cycle transient cost 0.69 to 0.72 of e452ca5's CPU side by side at the three corners, still short of one half, and trtol 3 was taken back until the carrier flops were rebuilt (DR22). At trtol 3 with the new flops, the 48-cycle deck at tt costs 0.61 of 8d8733a's CPU at trtol 1, side by side. With the merged extraction (DR29) as well, it costs 0.44 of 723c8bf's CPU side by side, and the clean-clone CI run of 1b12cfe took 28 minutes on 8 cores, with its imbalance runs at up to 8 minutes of 40 and its test-mode runs at 10 to 12 minutes of 90.
    * - DR24
      - At the default truncation tolerance 10 of 48 comparator decisions went against inputs of up to 85 mV, because a 0.3 ns step crossed the StrongARM's regeneration.
      - major
