@@ -127,7 +127,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 1b12cfe took 1681 s (28 minutes) on 8 cores, within the aim of 30. Its spec check of `signoff/hoisense.toml` took 1218 s and its fault check 227 s, and `signoff/resonator.toml` took about 4 minutes. The 256-cycle imbalance transients took up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 1b12cfe took 1681 s (28 minutes) on 8 cores, within the aim of 30. Its spec check of `signoff/hoisense.toml` took 1218 s and its fault check 227 s, and `signoff/resonator.toml` took about 4 minutes. A second clean-clone run, of commit edd4d3a, whose code is that of 1b12cfe, took 1709 s with the same verdicts. Its figures matched to the printed digits except the converting transients: the imbalance errors moved by up to 0.05% FS and the start-up error read 0.48% FS against 0.20%. The comparator's first decision, taken from its latch's symmetric operating point (`doc/failures.md`), is the likely cause, which was not checked. The 256-cycle imbalance transients took up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
 
 ## Benches
 
