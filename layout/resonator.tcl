@@ -706,13 +706,12 @@ set shield(low) [expr {$yarr - $py}]
 set shield(high) [expr {$yarr + $rows * $py}]
 channel bar 0.7
 
+# Triplets of bits 8 to 5 in ruler order, so that the four bits share one centroid
 proc halfcolumns {cnt cnb cpt cpb reverse} {
     set cols {}
-    foreach bit {8 7 6 5} {
-        for {set i 0} {$i < (1 << ($bit - 5))} {incr i} {
-            lappend cols [list [list [list $cpt $cpb$bit 32]] 0] [list [list [list $cnt $cnb$bit 32]] 0] \
-                [list [list [list $cpt $cpb$bit 32]] 0]
-        }
+    foreach bit {8 7 8 6 8 7 8 5 8 7 8 6 8 7 8} {
+        lappend cols [list [list [list $cpt $cpb$bit 32]] 0] [list [list [list $cnt $cnb$bit 32]] 0] \
+            [list [list [list $cpt $cpb$bit 32]] 0]
     }
     return [concat $cols [smallcolumns $cnt $cnb $cpt $cpb 1 2 $reverse]]
 }
