@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
      - major
      - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit.
-     - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before).
+     - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before), and 0.484 to 0.495% in the clean-clone run of 14844c7, with bits 8 to 5 in ruler order around one centroid.
    * - DR28
      - The mismatch row took f0 from the resonator and the OTA's gain from a separate fixture with its own draws.
      - major

@@ -27,28 +27,28 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1b12cfe on 8 cores, which ended SIGNOFF OPEN for `signoff/hoisense.toml` (only the real-number model's and the counter's rows are open) and SIGNOFF PASS for `signoff/resonator.toml`. Every whole-circuit bench simulated both resonators from the drawn cell's extracted netlist (the project's own extraction, see Layout) and every other block from its schematic in `circuits/`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
+The figures below come from `.ci/run` on a clean clone of commit 14844c7 on 8 cores, which ended SIGNOFF OPEN for `signoff/hoisense.toml` (only the real-number model's and the counter's rows are open) and SIGNOFF PASS for `signoff/resonator.toml`. Every whole-circuit bench simulated both resonators from the drawn cell's extracted netlist (the project's own extraction, see Layout) and every other block from its schematic in `circuits/`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.60 | 0.25 | 0.21 | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.17 | 0.43 | 0.56 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.18, 0.17 | 0.23, 0.23 | 0.26, 0.27 | | V |
-| Centre frequency of resonator 1 after trim (2) | +0.035 | -0.036 | -0.028 | +/-1 | % |
-| Centre frequency after trim, drawn cell alone (3) | +0.046 | -0.041 | -0.074 | +/-1 | % |
-| Largest step between adjacent frequency codes (2) | 0.492 | 0.471 | 0.466 | 1 | % |
-| Centre frequency before trim, middle code (2) | +29.5 | -6.5 | -32.3 | reported | % |
-| Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 217, 20 | 63, 19 | 0 to 511, 0 to 31 | |
-| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -87, 1467 | 24, -42, 4843 | 17, -28, 1029 | | |
-| f2 - f1 at the chosen codes (2) | +0.013 | -0.017 | +0.208 | | % |
+| Imbalance error at +0.45 pF, 256 cycles (1) | 0.65 | 0.06 | 0.35 | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | 1.25 | 0.29 | 0.77 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.18, 0.20 | 0.23, 0.23 | 0.26, 0.28 | | V |
+| Centre frequency of resonator 1 after trim (2) | +0.018 | +0.065 | -0.075 | +/-1 | % |
+| Centre frequency after trim, drawn cell alone (3) | +0.029 | +0.059 | +0.070 | +/-1 | % |
+| Largest step between adjacent frequency codes (2) | 0.495 | 0.491 | 0.484 | 1 | % |
+| Centre frequency before trim, middle code (2) | +29.4 | -6.6 | -32.4 | reported | % |
+| Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 216, 19 | 63, 19 | 0 to 511, 0 to 31 | |
+| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -86, 1716 | 24, -40, 976 | 17, -28, 659 | | |
+| f2 - f1 at the chosen codes (2) | +0.024 | -0.027 | +0.208 | | % |
 | Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 | | | 39 of 40 | |
-| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.9 | | | 34 | dB |
-| Test-mode frequency against AC centre frequency (5) | -0.355 | -0.301 | -0.101 | +/-1 | % |
-| Test-mode swing per side over the counted window (5) | 0.116 | 0.123 | 0.171 to 0.173 | | V |
-| Phase margin, differential, worst of -40/27/125 C (6) | 65.0, 59.1 | 68.1, 63.1 | 72.6, 68.1 | 55 | deg |
-| Phase margin, common mode, worst of -40/27/125 C (6) | 76.6, 77.8 | 79.9, 81.0 | 82.4, 83.4 | 55 | deg |
+| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.5 | | | 34 | dB |
+| Test-mode frequency against AC centre frequency (5) | -0.320 | -0.048 | -0.065 | +/-1 | % |
+| Test-mode swing per side over the counted window (5) | 0.116 | 0.124 | 0.170 to 0.171 | | V |
+| Phase margin, differential, worst of -40/27/125 C (6) | 64.9, 59.1 | 68.1, 63.1 | 72.5, 68.1 | 55 | deg |
+| Phase margin, common mode, worst of -40/27/125 C (6) | 76.6, 77.8 | 79.9, 81.0 | 82.3, 83.4 | 55 | deg |
 | Power while converting (7) | | 1.73 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (8) | 0.20 | | | 10 | % FS |
+| Imbalance error after a supply ramp from zero (8) | 0.40 | | | 10 | % FS |
 
 (1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
@@ -127,7 +127,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 1b12cfe took 1681 s (28 minutes) on 8 cores, within the aim of 30. Its spec check of `signoff/hoisense.toml` took 1218 s and its fault check 227 s, and `signoff/resonator.toml` took about 4 minutes. A second clean-clone run, of commit edd4d3a, whose code is that of 1b12cfe, took 1709 s with the same verdicts. Its figures matched to the printed digits except the converting transients: the imbalance errors moved by up to 0.05% FS and the start-up error read 0.48% FS against 0.20%. The comparator's first decision, taken from its latch's symmetric operating point (`doc/failures.md`), is the likely cause, which was not checked. The 256-cycle imbalance transients took up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 14844c7 took 1525 s on 8 cores, within the aim of 30 minutes, and `signoff/hoisense.toml`'s spec check took 1105 s of it. Two earlier clean-clone runs of the same code with the bank bits in plain order, of commits 1b12cfe and edd4d3a, took 1681 and 1709 s. Their figures matched each other to the printed digits except the converting transients, where the imbalance errors moved by up to 0.05% FS and the start-up error read 0.48% FS against 0.20%. The comparator's first decision, taken from its latch's symmetric operating point (`doc/failures.md`), is the likely cause, which was not checked. The 256-cycle imbalance transients take up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
 
 ## Benches
 
@@ -158,7 +158,7 @@ The simulated netlist is the project's own extraction, named by the `extracted` 
 - The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
 - The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
 
-The cell covers 1.21 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 1b12cfe), and its extracted wiring adds 35.3 pF. Magic's extraction holds 3374 MIM units, 133 MOSFETs, 61 resistors and 1072 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 69 devices.
+The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 14844c7), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3374 MIM units, 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 69 devices.
 
 ![Resonator layout](doc/resonator_layout.png)
 
