@@ -33,7 +33,7 @@ build/resonator_extracted.spice: build/resonator.gds layout/extract.tcl hoisense
 
 # Layout picture for the documents, from the built GDS
 picture: build/resonator.gds
-	$(PYTHON_EXE) scripts/layout_picture.py $< doc/resonator_layout.png
+	$(PYTHON) scripts/layout_picture.py $< doc/resonator_layout.png
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
