@@ -87,16 +87,14 @@ def circuit(setting, vdd):
 
 def margins(setting, vdd, name, nodesets):
     """Phase margin of each loop at one set of codes."""
-    header, netlist, folder, _ = spice.signoff_files()
+    _, _, folder, _ = spice.signoff_files()
     control = ["op"]
     run_index = 1
     for stage in (1, 2):
         for mode in ("dm", "cm"):
             control += loop_control(stage, mode, run_index)
             run_index += 2
-    text = "\n".join([f"* OTA loop gain {setting}", f'.include "{header}"', f'.include "{netlist}"', circuit(setting, vdd),
-                      *nodesets, ".control", spice.SETTLED_OPERATING_POINT, *control, ".endc", ".end", ""])
-    spice.run(text, name)
+    spice.run(spice.deck(f"OTA loop gain {setting}", [circuit(setting, vdd), *nodesets], control, top=False), name)
 
     result = {}
     for stage in (1, 2):

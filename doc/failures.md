@@ -159,3 +159,6 @@ In the failing ss_cold run the transient's operating point had fallen back to ng
 
 ## Miller fault refused under the project's extraction
 With the project's own extraction, signoff simulates the netlist only when it matches the schematic, so the layout-only Miller fault stopped every stability run ("not an extraction of this cell") and was not counted as caught. The fault now leaves the Miller unit out of the schematic too, which LVS cannot see, and pm_dm_res1 catches it at ss_cold, 125 C (54.30 deg against 55). A slip in the drawing alone is caught by LVS, as the open-unit fault of `signoff/resonator.toml` shows.
+
+## Own extraction short of wiring capacitance
+The first version of the project's extraction extracted the drawn cell hierarchically and found 1.3 pF less on each virtual ground (7.63 against 8.90 pF on VGP) and 35.0 against 32.3 pF of wiring in all, because coupling between the generated devices and the wiring above them was lost. Flattening the cell with Magic's `flatten` command before extracting split every MIM top plate from its metal4 strap, so the bank units landed on nets of their own. `layout/extract.tcl` now flattens only the kit's device cells while reading the GDS (`gds flatglob sky130_fd_pr__*`), and the result matches signoff's own extraction device by device and net by net.
