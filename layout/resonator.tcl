@@ -503,6 +503,12 @@ proc dummytie {w xc yc} {
     rect metal4 [expr {$xc - $hx + 0.6}] [expr {$yc - 0.25}] [expr {$xc + $hx - 0.02}] [expr {$yc + 0.25}]
 }
 
+# Q bank dummy unit centred on (xc, yc), tied in itself
+proc qdummy {xc yc} {
+    copy $::unit(3.39) [expr {$xc - 2.625}] [expr {$yc - 1.895}]
+    dummytie 3.39 $xc $yc
+}
+
 # Dummy strip of w by l with its lower left m3 corner at (x, y), tied in itself
 proc strip {w l x y} {
     set key $w,$l
@@ -736,14 +742,14 @@ proc smallcolumns {cnt cnb cpt cpb cnspare cpspare reverse} {
 foreach side {P N} {
     if {$side eq "P"} {
         set cols [halfcolumns OUTP CFNP MP CFPP 0]
-        set qcols [smallcolumns OUTP CQNP MP CQPP 0 0 0]
+        set qcols [smallcolumns OUTP CQNP MP CQPP 1 2 0]
         set j 1
         set step 1
         set qx [expr {$xarr - 3.16 - 3.0 - 2.625 - 2 * 6.45}]
         set qstep 6.45
     } else {
         set cols [halfcolumns OUTN CFNN MN CFPN 1]
-        set qcols [smallcolumns OUTN CQNN MN CQPN 0 0 1]
+        set qcols [smallcolumns OUTN CQNN MN CQPN 1 2 1]
         set j 96
         set step -1
         set qx [expr {$xarr + 97 * $px + 3.16 + 3.0 + 2.625 + 2 * 6.45}]
@@ -754,10 +760,27 @@ foreach side {P N} {
         incr j $step
     }
     set yq [expr {$yarr + ($rows - 1) * $py + 2.43 - 1.895 - ($rows - 1) * 4.99}]
+    set qfirst $qx
     foreach col $qcols {
         bankcol 3.39 $qx $yq {*}$col
         set qx [expr {$qx + $qstep}]
     }
+
+    # Q bank ring: a dummy column outside and a dummy row above and below, joined in metal4
+    set qouter [expr {$qfirst - $qstep}]
+    set qinner [expr {$qfirst + 2 * $qstep}]
+    set ylow [expr {$yq - 4.99}]
+    set yhigh [expr {$yq + $rows * 4.99}]
+    for {set k -1} {$k <= $rows} {incr k} { qdummy $qouter [expr {$yq + $k * 4.99}] }
+    foreach yd [list $ylow $yhigh] {
+        foreach xd [list $qfirst [expr {$qfirst + $qstep}] $qinner] { qdummy $xd $yd }
+        rect metal4 [expr {min($qouter, $qinner) - 2.025}] [expr {$yd - 0.25}] [expr {max($qouter, $qinner) + 2.605}] [expr {$yd + 0.25}]
+    }
+    rect metal4 [expr {$qouter + 2.125}] $ylow [expr {$qouter + 2.605}] $yhigh
+
+    # tie it to the main ring's end column, which is on VSS
+    set xring [expr {$side eq "P" ? $xarr - 2.31 : $xarr + 97 * $px - 2.31}]
+    rect metal4 [expr {min($xring, $qinner)}] [expr {$ylow - 0.25}] [expr {max($xring, $qinner)}] [expr {$ylow + 0.25}]
 }
 
 # Dummy ring: strips along the top and bottom rows and down both end columns, tied in metal4

@@ -150,21 +150,21 @@ The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, c
 
 The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds` and then `build/resonator_extracted.spice`, the netlist that every whole-circuit bench of `signoff/hoisense.toml` simulates in place of the cell's schematic. `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
 
-The simulated netlist is the project's own extraction, named by the `extracted` key of both configurations. `layout/extract.tcl` has Magic extract the cell with every kit device flattened into it (capacitance only), which gives the same devices and the same wiring capacitance, net by net, as signoff's own extraction. `hoisense/extraction.py` then merges every group of equal MIM units on the same two nets into one device with m = mult = N. That keeps the group's capacitance at every corner and the spread of its mismatch, which the PDK scales by 1/sqrt(w l mult), and it cuts 3374 MIM units to 69 devices. signoff matches the netlist against the schematic before any bench uses it.
+The simulated netlist is the project's own extraction, named by the `extracted` key of both configurations. `layout/extract.tcl` has Magic extract the cell with every kit device flattened into it (capacitance only), which gives the same devices and the same wiring capacitance, net by net, as signoff's own extraction. `hoisense/extraction.py` then merges every group of equal MIM units on the same two nets into one device with m = mult = N. That keeps the group's capacitance at every corner and the spread of its mismatch, which the PDK scales by 1/sqrt(w l mult), and it cuts 3460 MIM units to 70 devices. signoff matches the netlist against the schematic before any bench uses it.
 
 - Fixed Cn and Cp are 8 and 16 large MIM units of 28.33 um per side, interleaved Cp Cn Cp, with one 19.41 um unit on each Rp-Cp midpoint.
-- Every frequency-bank bit is built from the one 4.46 um unit. Cp has exactly twice the units of Cn, in Cp Cn Cp columns, so each bit's Cp and Cn share a centroid. On each side the column triplets of bits 8 to 5 run in the order 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8, so those four bits share one centroid too, and the three columns of bits 4 to 0 sit beside them, and a ring of dummy units tied to VSS surrounds the bank. The Q bank uses its own 3.39 um unit.
+- Every frequency-bank bit is built from the one 4.46 um unit. Cp has exactly twice the units of Cn, in Cp Cn Cp columns, so each bit's Cp and Cn share a centroid. On each side the column triplets of bits 8 to 5 run in the order 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8, so those four bits share one centroid too. The three columns of bits 4 to 0 sit at the middle of the array, mirrored about its centre line against the other side's, and a ring of dummy units tied to VSS surrounds the bank. The Q bank uses its own 3.39 um unit in three columns on each side, with dummy units in its empty slots and a ring of its own dummy units tied to VSS.
 - Each bank column has a metal1 shield on the virtual ground that its switch joins, so the bottom plates of a group that is off load a virtual ground and not a midpoint.
 - The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
 - The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
 
-The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 14844c7), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3374 MIM units, 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 69 devices.
+The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 14844c7), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3460 MIM units (dummies included), 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 70 devices.
 
 ![Resonator layout](doc/resonator_layout.png)
 
 The picture is drawn from `build/resonator.gds` by `scripts/layout_picture.py` (`make picture`).
 
-Two parts of the matching are still open and listed in `signoff/pending`. The Q bank has no dummy ring, and bits 4 to 0 of the frequency bank are stacked in three columns beside the common centroid of bits 8 to 5.
+Bits 4 to 0 hold 31 of the 511 units on each side, and their centroid lies 24 columns (180 um) from that of bits 8 to 5. A linear capacitance gradient of 1% per mm would move those 31 units against the rest by 0.18%, which is 0.06 of an LSB, against a step limit of about two LSBs (1% for a 0.49% step). They are therefore not interleaved with the upper bits.
 
 The extracted cell costs 1.31 times the schematic's CPU in a whole-circuit transient, against an aim of 1.5. In one side-by-side run of the 48-cycle `power` deck at tt (outside CI, on commit a97b318), ngspice's analysis time was 70.8 s with the schematic, 125.4 s with Magic's netlist of one device per MIM unit (1.77 times) and 92.9 s with the merged netlist, at equal iteration counts (50310, 51213 and 51169) and a supply current equal to 7 digits between the two extractions.
 
