@@ -19,8 +19,9 @@ TOP = "hoisense_run"
 FULL_SCALE = 1e-12
 BAND = 1e3
 
-# RK4 at T/128 lags a 500 kHz ring by (w h)^4 / 120 = 2e-10 in frequency and damps it by
-# (w h)^5 / 144 a radian, against 1/(2 Q) = 1.2e-3 at Q = 400, and takes 0.2 of tau a step.
+# RK4 at T/128 moves a 500 kHz ring by (w h)^4 / 120 = 2e-10 in frequency and damps it by
+# (w h)^5 / 144 = 2e-12 a radian, against 1/(2 Q) = 1.2e-3 at Q = 400. A step is 0.2 of the
+# input network's tau, where RK4 is off by 2e-6 a step.
 MAX_STEP = T / 128
 
 # Test mode: the first resonator's Q bank near its top, the second at code 0
@@ -28,13 +29,14 @@ TEST_Q1 = -100.0
 TEST_Q2 = 26.0
 TEST_LIMIT = 0.1
 
-# SNDR sweep: 2^16 decisions after the loop has settled, tone 7 bins from fs/4
+# SNDR sweep: 2^16 decisions after the loop has settled, Hann window, bins of 30.5 Hz. The band
+# holds 33 bins, and the two sidebands of the imbalance sine 7 bins either side of fs/4 take 6.
 RECORD = 1 << 16
 SETTLE = 4096
 TONE_BINS = 7
 AMPLITUDES = (0.01, 0.1, 0.3, 0.5, 0.7, 0.8, 0.9, 1.0)
 
-# Centre-frequency check: oscillation grown to the limit, then counted
+# Centre-frequency check: the test-mode oscillation, settled at its limit, then fitted
 F0_SETTLE = 200
 F0_CYCLES = 1000
 
@@ -164,10 +166,6 @@ def save(params, path):
 
 def weights(params):
     return [params["dac_a"][key] for key in design.SIGNS]
-
-
-def pulses(params):
-    return Pulses(**params["pulses_s"])
 
 
 def number(value):
