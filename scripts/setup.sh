@@ -9,7 +9,7 @@ fi
 
 # Install the simulators and make where they are missing
 missing=()
-for tool in make ngspice iverilog magic; do
+for tool in make ngspice iverilog verilator magic; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
