@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff layout picture convert weights pending clean
+.PHONY: all check test signoff layout picture convert weights pending clean counter-reset counter-flow
 all: rtl
 
 include rtl/build.mk
@@ -34,6 +34,14 @@ build/resonator_extracted.spice: build/resonator.gds layout/extract.tcl hoisense
 # Layout picture for the documents, from the built GDS
 picture: build/resonator.gds
 	$(PYTHON) scripts/layout_picture.py $< doc/resonator_layout.png
+
+# Run the counter's reset test in Icarus, in build/counter_reset
+counter-reset:
+	$(PYTHON) benches/counter_reset.py
+
+# Route the counter through the kit's OpenROAD flow at both corners, in build/counter_flow
+counter-flow:
+	$(PYTHON) benches/counter_flow.py
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
