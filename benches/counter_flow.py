@@ -41,6 +41,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = {slow}
 export FAST_LIB_FILES = {fast}
 export HOLD_SLACK_MARGIN = {hold_margin}
+
+# More threads only spin on a block this small
+export NUM_CORES = 2
 """
 
 SDC = """\
