@@ -39,8 +39,9 @@ class Trimmer:
     def close(self):
         self.session.close()
 
-    def response(self, setting):
-        key = (setting.ftrim1, setting.qtrim1, setting.ftrim2, setting.qtrim2)
+    def response(self, setting, shifted=False):
+        """AC response; shifted moves every frequency point by half a grid step, for a second look."""
+        key = (setting.ftrim1, setting.qtrim1, setting.ftrim2, setting.qtrim2, shifted)
         if key in self.cache:
             return self.cache[key]
         self.runs += 1
@@ -50,8 +51,11 @@ class Trimmer:
             name, _, _, level = source.split()
             lines.append(f"alter {name} dc={level}")
         start, stop, points = SWEEP
+        per_decade = int(points / np.log10(stop / start))
+        if shifted:
+            start, stop = (value * 10 ** (0.5 / per_decade) for value in (start, stop))
         lines += [
-            f"ac dec {int(points / np.log10(stop / start))} {start} {stop}",
+            f"ac dec {per_decade} {start} {stop}",
             "let first = (v({0}) - v({1})) / 2".format(*self.outputs),
             "let second = (v({2}) - v({3})) / (v({0}) - v({1}))".format(*self.outputs),
             f"wrdata {table} real(first) imag(first) real(second) imag(second)",
@@ -65,15 +69,15 @@ class Trimmer:
         self.cache[key] = result
         return result
 
-    def fit(self, setting, which):
-        freq, first, second = self.response(setting)
+    def fit(self, setting, which, shifted=False):
+        freq, first, second = self.response(setting, shifted)
         return polefit.fit_resonator(freq, first if which == 1 else second)
 
     def f0(self, setting, which):
         return self.fit(setting, which).f0_hz
 
-    def q(self, setting, which):
-        return self.fit(setting, which).q
+    def q(self, setting, which, shifted=False):
+        return self.fit(setting, which, shifted).q
 
 
 def operating_point(body, name, top=True):
@@ -121,7 +125,11 @@ def trim_resonator(trimmer, setting, which, log=print):
     ftrim, f0, count = trimsearch.choose_frequency_code(lambda code: trimmer.f0(codes(start, which, ftrim=code), which), TARGET)
     log(f"resonator {which}: frequency code {ftrim} gives {f0:.0f} Hz at Q code 16 ({count} runs)")
     at_code = codes(setting, which, ftrim=ftrim)
-    qtrim, q, count = trimsearch.choose_q_code(lambda code: trimmer.q(codes(at_code, which, qtrim=code), which))
+    # A Q code a hair from the threshold once fitted to Q = 1.5 on another machine, so a code
+    # that breaks the trend is measured again on a shifted frequency grid
+    qtrim, q, count = trimsearch.choose_q_code(
+        lambda code: trimmer.q(codes(at_code, which, qtrim=code), which),
+        remeasure=lambda code: trimmer.q(codes(at_code, which, qtrim=code), which, shifted=True))
     log(f"resonator {which}: Q code {qtrim} gives Q = {q:.0f} ({count} runs)")
 
     # Recheck the frequency code at the chosen Q code

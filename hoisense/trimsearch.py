@@ -100,16 +100,43 @@ def choose_frequency_code(measure, target_hz, bits=9):
     return code, f0(code), f0.evaluations
 
 
-def choose_q_code(measure_q, bits=5):
+def choose_q_code(measure_q, bits=5, remeasure=None):
     """Return (code, Q, evaluations) for the highest code that is still damped.
 
     measure_q(code) returns the fitted Q, negative once the poles are in the
     right half plane. Damping falls as the code rises, so Q grows towards
     +infinity, changes sign and comes back from -infinity. 1/Q is the
     quantity that must fall monotonically over the evaluated codes.
+
+    remeasure(code), if given, measures a code again by other means. It is
+    called once for the codes on each side of a step where 1/Q rises, and the
+    search is repeated on the new values before it gives up.
     """
+    try:
+        return _search_q(measure_q, bits, {})
+    except _NotMonotonic as error:
+        if remeasure is None:
+            raise ValueError(str(error)) from None
+        values = dict(error.values)
+        for code in error.suspects:
+            values[code] = float(remeasure(code))
+        try:
+            return _search_q(measure_q, bits, values)
+        except _NotMonotonic as again:
+            raise ValueError(f"{again} after measuring codes {sorted(error.suspects)} again") from None
+
+
+class _NotMonotonic(Exception):
+    def __init__(self, message, values, suspects):
+        super().__init__(message)
+        self.values = values
+        self.suspects = suspects
+
+
+def _search_q(measure_q, bits, known):
     top = (1 << bits) - 1
     q = _Cache(measure_q, "Q")
+    q.values.update(known)
     if q(0) == 0:
         raise ValueError("Q at code 0 is zero")
     if q(0) < 0:
@@ -131,7 +158,15 @@ def choose_q_code(measure_q, bits=5):
                 low = middle
             else:
                 high = middle
-    q.check_monotonic(lambda value: 1 / value)
+    try:
+        q.check_monotonic(lambda value: 1 / value)
+    except ValueError as error:
+        codes = sorted(q.values)
+        suspects = set()
+        for a, b in zip(codes, codes[1:]):
+            if 1 / q.values[b] > 1 / q.values[a]:
+                suspects.update((a, b))
+        raise _NotMonotonic(str(error), q.values, suspects) from None
     return low, q(low), q.evaluations
 
 

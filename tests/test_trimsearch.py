@@ -142,6 +142,24 @@ def test_q_non_monotonic_raises():
         choose_q_code(lambda code: bank(code) if code in (0, 31) else math.inf)
 
 
+def test_q_outlier_is_measured_again():
+    print("  one fit near the threshold reads Q 1.5, a second measurement reads it right")
+    bank = QBank(22.5)
+    outlier = lambda code: 1.53 if code == 22 else bank(code)  # noqa: E731
+    again = []
+    code, q, _ = choose_q_code(outlier, remeasure=lambda code: again.append(code) or bank(code))
+    assert code == 22 and q == pytest.approx(bank(22))
+    assert sorted(again) == [0, 22]
+    with pytest.raises(ValueError, match="after measuring codes"):
+        choose_q_code(outlier, remeasure=outlier)
+
+
+def test_q_monotonic_search_measures_nothing_again():
+    again = []
+    code, _, _ = choose_q_code(QBank(13.5), remeasure=lambda code: again.append(code) or 1.0)
+    assert code == 13 and again == []
+
+
 def test_step_max_pct():
     frequencies = [500e3, 499e3, 493e3, 490e3]
     value = step_max_pct(frequencies)
