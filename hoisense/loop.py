@@ -172,7 +172,12 @@ def simulate(first, second, r12, weights, pulses, dcap, cycles, vref=0.9, tau=20
         both = linalg.expm(top)
         return both[: order + 1, : order + 1], both[: order + 1, order + 1 :]
 
-    edges = sorted({0.0, pulses.delay, pulses.rz_start, pulses.rz_stop, T})
+    # An RZ pulse that ends after the next CLK rising edge runs on into the next clock with the
+    # bit it started with. The bridge's edge at T/2 always starts a piece, so a late RZ start cannot hide it.
+    if not (0 <= pulses.delay < T / 2 and 0 < pulses.rz_start < T and pulses.rz_start < pulses.rz_stop < pulses.rz_start + T):
+        raise ValueError(f"pulse edges {pulses} do not fit one clock")
+    overrun = max(pulses.rz_stop - T, 0.0)
+    edges = sorted({0.0, overrun, pulses.delay, T / 2, pulses.rz_start, min(pulses.rz_stop, T), T})
     pieces = []
     for start, stop in zip(edges[:-1], edges[1:]):
         pieces.append((start, [step((stop - start) / substeps)] * substeps))
@@ -193,8 +198,13 @@ def simulate(first, second, r12, weights, pulses, dcap, cycles, vref=0.9, tau=20
                 next_car = 1.0 if ((n + 1) % 4) in (0, 1) else -1.0
                 state[order] += packet * (next_car - car) / 2 * 1.0
             nrz_bit = previous if start < pulses.delay else bit
-            rz_on = pulses.rz_start <= start < pulses.rz_stop
-            drive = np.array([nrz1 * nrz_bit + (rz1 * bit if rz_on else 0.0), nrz2 * nrz_bit + (rz2 * bit if rz_on else 0.0)])
+            if pulses.rz_start <= start < pulses.rz_stop:
+                rz_bit = bit
+            elif start < overrun:
+                rz_bit = previous
+            else:
+                rz_bit = 0.0
+            drive = np.array([nrz1 * nrz_bit + rz1 * rz_bit, nrz2 * nrz_bit + rz2 * rz_bit])
             for matrix, gain in steps:
                 state = matrix @ state + gain @ drive
                 peak_first = max(peak_first, abs((c_first @ state[:order]).item()))
