@@ -146,6 +146,42 @@ Every whole-circuit transient runs at trtol=3, and the bench's clock has a corne
 
 The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 
+### Model parameters
+
+The real-number model takes its parameters from block simulations at one corner. Run `python3 -m hoisense.modelparams OUT.json` as a command bench under signoff (it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`), and it writes the corner's parameter file and prints every number as `name = number`. It fails when a simulation fails or when the behavioural loop of `hoisense/loop.py` does not convert a +0.45 pF bridge within 5% FS on the measured set.
+
+| Runs | Parameters |
+|---|---|
+| AC pole-fit trim, then sweeps driven from the sense pins and from current sources at both virtual grounds | trim codes, both resonators, tau |
+| 20 clocks of the comparator, DAC, carrier driver and bridge around virtual grounds held at 0.9 V | DAC currents, delay and RZ edges, VREF, Rin and R12 |
+| `.noise` of the whole circuit with CLK held | input noise, thermal SNR |
+
+The response of resonator 1 from the sense pins is its virtual-ground response times 1/(1 + s tau) to six digits, so tau is taken from their ratio and resonator 1 is the trim's fit with that pole removed. Resonator 2 is the trim's ratio of the two outputs times R12, read from a copy of the resistor at the corner. Each fitted numerator is matched to g (1 + s/wz) at fs/4. The DAC currents are the mean currents of quiet stretches of each half period, and every edge is placed where a rectangular pulse of those currents delivers the charge that was measured, so the switches' own charge shows up as edge time. The noise is an estimate, because ngspice has no periodic noise analysis: the clock is held and the DAC sits in one state.
+
+Commit 18b5ddf on the extracted resonator gave these sets (`signoff sim ... --samples 0`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Codes F1/Q1, F2/Q2 | 216/19, 217/21 | 444/23, 445/25 | 63/19, 63/21 |
+| Resonator 1: f0 (Hz), Q | 500324, 976 | 500091, 1718 | 499625, 659 |
+| Resonator 2: f0 (Hz), Q | 500190, 1608 | 500210, 71362 | 500662, 528 |
+| Gain 1, 2 (kOhm) | 12.88, 12.84 | 10.48, 10.46 | 15.86, 15.77 |
+| Zero 1, 2 (kHz) | 512.8, 506.3 | 513.1, 507.4 | 514.4, 506.9 |
+| R12 (kOhm) | 49.95 | 40.92 | 61.01 |
+| NRZ1, RZ1, NRZ2, RZ2 (uA) | -3.502, 12.000, -9.001, 17.999 | -3.484, 11.920, -8.943, 17.873 | -3.512, 12.041, -9.030, 18.060 |
+| Delay (ns), DAC1 and DAC2 | 1.87, 1.35 | 2.69, 2.09 | 2.40, 1.38 |
+| RZ start, stop (ns) | 250.78, 500.60 | 251.06, 500.93 | 250.75, 500.62 |
+| VREF (V), tau (ns) | 0.8998, 23.87 | 0.8998, 19.72 | 0.8998, 28.89 |
+| Input noise (pA/rtHz), SNR (dB) | 1.957, 86.2 | 1.972, 86.2 | 2.223, 85.1 |
+| Loop error at +0.45 pF (% FS) | +0.22 | +0.70 | -0.11 |
+| Run time of the command (s) | 148 | 90 | 65 |
+
+Note the following limits of the set:
+- The file holds one delay, the mean of the two DACs. DAC1's NRZ edge reads 0.5 to 1.0 ns later than DAC2's, because both carry the same switch charge on a smaller current, and that moves DAC1's fs/4 phase by less than 0.2 degrees.
+- The sense node holds 9.0 pF (bridge and pin), so tau is 24 ns at tt against the estimator's nominal 20 ns. The EXC edges come 2.5 to 5.2 ns after the CLK falling edge, where the model puts each packet.
+- Near f0 the second virtual ground moves by its output over the OTA gain and drives resonator 1 back through R12. With the DAC held, this round trip has a gain of 0.8 (ff_hot) to 8.6 (ss_cold) at fs/4. The model's cascade leaves it out.
+- A Q of tens of thousands (resonator 2 at ss_cold) is a nearly lossless resonator. The fits agree on it to 0.15%, and in the behavioural loop at ss_cold a Q2 of 3000 gives the same bits over 256 cycles.
+
 ## Layout
 
 The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds` and then `build/resonator_extracted.spice`, the netlist that every whole-circuit bench of `signoff/hoisense.toml` simulates in place of the cell's schematic. `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
