@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check test signoff layout picture convert weights pending clean counter-reset counter-flow
+.PHONY: all check test signoff layout picture plots convert weights pending clean counter-reset counter-flow
 all: rtl
 
 include rtl/build.mk
@@ -42,6 +42,10 @@ counter-reset:
 # Route the counter through the kit's OpenROAD flow at both corners, in build/counter_flow
 counter-flow:
 	$(PYTHON) benches/counter_flow.py
+
+# Datasheet plots from the run folders of the last signoff run of signoff/hoisense.toml
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/hoisense/spec
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

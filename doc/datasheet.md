@@ -1,0 +1,67 @@
+# hoisense capacitance-to-digital converter
+
+hoisense digitizes a differential capacitive bridge on SKY130. A fourth-order continuous-time bandpass delta-sigma modulator samples at fs = 2 MHz and places its noise notch at the bridge's own excitation frequency, fs/4 = 500 kHz. The bridge imbalance is the fs/4 phasor of the one-bit output DOUT, so no demodulator or lowpass converter is needed. Both loop stages are single-amplifier resonators. Positive feedback around one fully differential OTA raises each resonator's Q, and two MIM capacitor banks trim its centre frequency and its Q.
+
+```
+ CLK --> carrier_driver --EXC_P/EXC_N--> [bridge 4 x C] --SNS_P/SNS_N--> Rin 2.5k --+
+           | CAR                                                                   |
+           v                                                                       v
+   DAC1 NRZ + RZ -------------> resonator 1 (OTA, Rn Cn Rp Cp, F and Q banks, test limiter)
+                                     | R12 50k
+   DAC2 NRZ + RZ -------------> resonator 2 (same cell, own codes)
+        ^                            |
+        |                    comparator (StrongARM + SR latch, CLK)
+        +----------- D, DB ----------+----> DOUT ----> toggle_counter (TEST) --> COUNT, DONE
+ bias: IREF -> OTA and DAC currents; VCM = VREF through an RC low-pass
+```
+
+## Features
+
+- Bridge of 4 pF per arm with an imbalance of up to +/-1 pF (full scale), excited between VREF and VSS at fs/4.
+- Fourth-order one-bit bandpass noise shaping with both zero pairs at fs/4, from NRZ and return-to-zero DAC pulses into both resonators.
+- 9-bit frequency bank and 5-bit Q bank in each resonator, set from pins.
+- Production test mode with an on-chip toggle counter that reports the first resonator's oscillation frequency.
+- 1.62 to 1.98 V and -40 to 125 C.
+
+## Characteristics
+
+RESULTS_TABLE
+
+## Interface
+
+INTERFACE_TABLE
+
+## Using the converter
+
+Hold RST_N low while the supplies, VREF, IREF and CLK settle, then release it with CLK running. CLK must keep running while RST_N is high, because the carrier divider holds its state on capacitors. EXC_P and EXC_N then drive the bridge in antiphase between VREF and VSS, changing on falling edges of CLK, and CAR is high while EXC_P is at VREF.
+
+The comparator decides on each rising edge of CLK, and DOUT is valid a few nanoseconds later. To recover the imbalance, correlate DOUT with CAR and with CAR delayed by one clock, weight the record with a Hann window, and divide the complex result by the design gain. The gain follows from VREF, IREF, the DAC weights with their pulse phasors, and the input network 1/(1 + j w0 Rin 2 C0). `hoisense/imbalance.py` implements this estimator for a 256-cycle record. For a full 1 kHz band, a decimation filter on the same bitstream is needed, which this IP does not contain.
+
+Each resonator needs its frequency code and Q code. In normal operation each uses the frequency code nearest fs/4 and the highest Q code that is still damped.
+
+## Trim and test mode
+
+The production trim measures each resonator's centre frequency with the loop open.
+
+1. Raise TEST. The DAC is parked, the carrier stops, the limiter and the growth path of both resonators are switched in, and the counter starts.
+2. Set the Q code of the resonator under test to 31 and the other resonator's Q code to 0. Set the frequency code under test.
+3. Wait at least 1 ms (four counter windows), then read COUNT. The oscillation frequency is f = COUNT x fs / 1024, and DONE is high once the first window has closed.
+4. Because f falls about as 1/(332 + code), one reading predicts the code nearest fs/4. Set that code and read COUNT again to confirm it.
+5. Trim the second resonator the same way, with the first at Q code 0.
+6. Lower TEST and set each resonator's Q code to the highest code that is still damped.
+
+COUNT counts comparator toggles over 512 clock cycles, so one count is 0.39% of fs/4. The test-mode frequency lies a little below the AC centre frequency because of the limiter. The results table gives that offset at each corner.
+
+## Power
+
+POWER_TEXT
+
+## Noise and the model
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The thermal noise figures here are therefore an estimate from `.noise` of the input path with CLK held, referred to an equivalent input current at the first resonator's virtual ground at fs/4. The estimate leaves out the switched DAC's noise while its cells steer, the comparator's noise and any noise folded by sampling.
+
+The peak SNDR comes from the real-number SystemVerilog model (`model/hoisense_model.sv`), run in Verilator. The `model` bench measures its parameters at each corner from block simulations of the transistors: both resonators' pole fits with their real loads at the trim codes, the DAC's pulse currents and edges, the comparator-to-DAC delay, the input network's time constant and the `.noise` estimate. The SNDR sweep runs with both resonators detuned as the production trim leaves them, which is explained below the results table. A tone in the imbalance 214 Hz from fs/4 is swept in amplitude, each record holds 2^16 samples after 4096 settling cycles, and the 1 kHz band around fs/4 holds 33 bins of 30.5 Hz.
+
+## Plots
+
+PLOTS
