@@ -162,3 +162,18 @@ With the project's own extraction, signoff simulates the netlist only when it ma
 
 ## Own extraction short of wiring capacitance
 The first version of the project's extraction extracted the drawn cell hierarchically and found 1.3 pF less on each virtual ground (7.63 against 8.90 pF on VGP) and 35.0 against 32.3 pF of wiring in all, because coupling between the generated devices and the wiring above them was lost. Flattening the cell with Magic's `flatten` command before extracting split every MIM top plate from its metal4 strap, so the bank units landed on nets of their own. `layout/extract.tcl` now flattens only the kit's device cells while reading the GDS (`gds flatglob sky130_fd_pr__*`), and the result matches signoff's own extraction device by device and net by net.
+
+## Miller fault not counted in a CI run
+In the clean-clone CI run of ccf0ee8 the planted Miller fault was not counted as caught. At ff_hot, 27 C, the second resonator's Q search fitted Q = 1.53 at code 22, between 16.2 at code 0 and -287 at code 23, so the search stopped on a 1/Q that did not fall with the code. The same faulted netlist on this machine fitted Q = -1843 at code 22 and chose code 21, which puts code 22 a hair past the threshold, and no cause was found for the other fit. A single run without a value voids the row's catch. The Q search now measures each code that breaks the 1/Q trend once more on a frequency grid shifted by half a step, and gives up only if the trend is still broken (`tests/test_trimsearch.py` replays the case).
+
+## Model input network from the drop across Rin
+The model's input time constant was first taken from the voltage across Rin, which gave a wrong tau, because near f0 the virtual ground moves by the output over the OTA's gain, many times the drop across Rin. tau now comes from the ratio of the sense-pin response to the response to a current at the virtual ground, which is one pole to six digits.
+
+## Second resonator's injection gave two resonances
+A current injected at the second resonator's virtual ground gave a response with two resonances and a negative fitted Q, because that moving virtual ground drives the first resonator back through R12. The check now counts the current that R12 brings from the first resonator's output together with the injected current, and agrees with the trim's fit to better than 1e-4.
+
+## Behavioural loop read 0 pF on the measured pulses
+With the measured DAC edges the Python loop of `hoisense/loop.py` recovered 0 pF from a +0.45 pF bridge, because it added the bridge packet only to a step that started exactly at T/2 and stretched the clock when the RZ pulse ended after T. Each cycle now has a step that starts at T/2, and an RZ pulse that ends after the next rising edge is carried into the next cycle.
+
+## Model frequency estimate biased off the nominal
+The first centre-frequency estimate of the model took the phase slope against a nominal sine averaged over whole periods. It read 3e-7 off for a ring 2.7% from the nominal and 2.7e-5 off on a 300-cycle damped ring in Icarus, because the averaging cancels the image at twice the frequency only at the nominal. A least-squares fit of a damped sinusoid now follows the phase-slope start, and both simulators agree to 5e-7.
