@@ -11,6 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from hoisense import design, imbalance, sndr
+from hoisense.modelparams import design_parameters  # noqa: F401
 from hoisense.loop import F0, FS, T, Pulses
 from hoisense.spice import ROOT
 
@@ -62,35 +63,6 @@ class ParameterError(ValueError):
 
 class ModelError(RuntimeError):
     pass
-
-
-def thermal_snr_db(noise, vref=design.VREF, full_scale=FULL_SCALE, band=BAND):
-    """SNR at full scale in the band from a per-side input current noise.
-
-    Per side the bridge sends packets of dC VREF twice a carrier period, a fundamental of
-    4 dC VREF F0 peak, and two independent sides leave half of each side's noise power.
-    """
-    signal = 4 * full_scale * vref * F0 / math.sqrt(2)
-    return 20 * math.log10(signal / (noise / math.sqrt(2) * math.sqrt(band)))
-
-
-def design_parameters(noise=2.6e-12):
-    """Parameter set from the design values alone."""
-    nrz1, rz1, nrz2, rz2 = design.dac_weights()
-    pulses = Pulses()
-    resonator = {"f0_hz": F0, "q": float(design.Q_DESIGN), "zero_hz": F0, "gain_ohm": design.RN}
-    return {
-        "corner": "tt",
-        "source": "design",
-        "trim": {"ftrim1": 256, "qtrim1": 0, "ftrim2": 256, "qtrim2": 0},
-        "resonator1": dict(resonator),
-        "resonator2": dict(resonator),
-        "r12_ohm": design.R12,
-        "dac_a": {"nrz1": nrz1, "rz1": rz1, "nrz2": nrz2, "rz2": rz2},
-        "pulses_s": {"delay": pulses.delay, "rz_start": pulses.rz_start, "rz_stop": pulses.rz_stop},
-        "input": {"vref_v": design.VREF, "tau_s": design.RIN * design.BRIDGE, "full_scale_f": FULL_SCALE},
-        "noise": {"input_a_per_rthz": noise, "thermal_snr_db": thermal_snr_db(noise)},
-    }
 
 
 def _check_fields(value, schema, where):

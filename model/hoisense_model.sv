@@ -213,13 +213,13 @@ module hoisense_model (
             dac2 = nrz2 * nrz + rz2 * rz;
         end
 
-        // Hold each noise draw for one step. The differential part of two independent sides
-        // halves the power, and a held sample of variance s^2 gives 2 s^2 h one-sided.
+        // Hold each noise draw for one step. The input noise is already the equivalent of the
+        // differential current, and a held sample of variance s^2 gives 2 s^2 h one-sided.
         count = int'($ceil((stop - now) / max_step * (1.0 - 1e-12)));
         if (count < 1)
             count = 1;
         h = (stop - now) / count;
-        sigma = noise / (2.0 * $sqrt(h));
+        sigma = noise / $sqrt(2.0 * h);
         for (int index = 0; index < count; index++) begin
             gaussian(hiss);
             step(h, dac1, dac2, sigma * hiss);
