@@ -47,8 +47,19 @@ counter-flow:
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/hoisense/spec
 
+# Run every configuration at once, because the drawn cell's checks fill the cores that the
+# whole circuit's long transients leave idle, then print each log in turn
 signoff: rtl layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+		[ "$$(cat build/signoff_$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

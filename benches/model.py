@@ -14,9 +14,12 @@ from hoisense import model, modelparams, polefit, spice  # noqa: E402
 # and is given the same error.
 TESTMODE_ERROR_PCT = {"ss_cold": -0.320, "tt": -0.048, "ff_hot": -0.065}
 
-# What the tester's code choice leaves: one COUNT (fs/1024 in a 512-cycle window) and half
-# of the largest frequency-bank step (0.495% in the same run)
-COUNT_ERROR_PCT = 100 / 256 + 0.495 / 2
+# What the tester's code choice leaves: one count of the sum of four windows (fs/4096) and
+# half of the largest frequency-bank step (0.495% in the same run)
+COUNT_ERROR_PCT = 100 / 1024 + 0.495 / 2
+
+# The peak lies at full scale wherever the input noise sets the floor
+AMPLITUDES = (0.5, 0.7, 0.8, 0.9, 1.0)
 
 
 def production_trim(params, corner):
@@ -59,12 +62,15 @@ def main():
     peaks = []
     for first, second, trimmed in production_trim(params, corner):
         print(f"SNDR sweep with resonator 1 at {first:+.3f}% and resonator 2 at {second:+.3f}% of their AC centre frequencies", flush=True)
-        _, peak = model.sndr_sweep(trimmed, folder / "sndr", command=commands["verilator"])
+        _, peak = model.sndr_sweep(trimmed, folder / "sndr", amplitudes=AMPLITUDES, command=commands["verilator"])
         print(f"  peak {peak:.2f} dB", flush=True)
         peaks.append(peak)
-    print(f"record {model.SETTLE} + {model.RECORD} cycles, Hann window, {model.BAND:.0f} Hz band at fs/4", flush=True)
+    resolution = model.FS / model.RECORD
+    print(f"record {model.SETTLE} + {model.RECORD} cycles, Hann window, {model.BAND:.0f} Hz band at fs/4 "
+          f"in {int(model.BAND / resolution) + 1} bins of {resolution:.2f} Hz, tones {model.TONE_BINS} bins off fs/4", flush=True)
     print(f"sndr_peak_db = {min(peaks):.2f}")
-    print(f"sndr_peak_ac_codes_db = {model.sndr_sweep(params, folder / 'sndr_ac', command=commands['verilator'])[1]:.2f}")
+    _, peak = model.sndr_sweep(params, folder / "sndr_ac", amplitudes=AMPLITUDES, command=commands["verilator"])
+    print(f"sndr_peak_ac_codes_db = {peak:.2f}")
     print(f"thermal_snr_db = {params['noise']['thermal_snr_db']:.2f}")
 
     # Check the centre frequency in both simulators

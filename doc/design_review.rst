@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The tester trims from COUNT with a 0.39% step and a 1% allowance, while CI judges SNDR with AC-fitted codes, so parts trimmed as planned could miss 80 dB.
      - major
      - The SNDR row must run with both resonators offset by their measured test-mode error plus the remaining count error.
-     - ``model`` bench. Not built yet, listed in ``signoff/pending`` with this rule.
+     - ``model`` bench, which detunes both resonators from their AC centre frequencies by the test-mode error that the ``testmode`` bench measured at that corner plus one COUNT (0.39%) and half the largest bank step (0.25%), the second resonator once on each side, and reports the worse peak. DR14_RESULT
    * - DR15
      - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
      - blocker
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - DR27
      - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
      - major
-     - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit.
+     - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit. Both banks have rings of dummy units tied to VSS, and the Q bank's empty slots hold dummies.
      - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before), and 0.484 to 0.495% in the clean-clone run of 14844c7, with bits 8 to 5 in ruler order around one centroid.
    * - DR28
      - The mismatch row took f0 from the resonator and the OTA's gain from a separate fixture with its own draws.

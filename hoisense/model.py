@@ -32,9 +32,9 @@ TEST_LIMIT = 0.1
 
 # SNDR sweep: 2^16 decisions after the loop has settled, Hann window, bins of 30.5 Hz. The band
 # holds 33 bins, and the two sidebands of the imbalance sine 7 bins either side of fs/4 take 6.
-RECORD = 1 << 16
+RECORD = 1 << 18
 SETTLE = 4096
-TONE_BINS = 7
+TONE_BINS = 28
 AMPLITUDES = (0.01, 0.1, 0.3, 0.5, 0.7, 0.8, 0.9, 1.0)
 
 # Centre-frequency check: the test-mode oscillation, settled at its limit, then fitted

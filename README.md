@@ -109,7 +109,7 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on the code of commit 32c88bc outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner, and a second reading at that code confirms it.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on the code of commit 32c88bc outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner. At that code and at its neighbours, add the COUNT of four consecutive windows (read every 512 cycles of CLK after DONE rises), which gives f = sum x fs / 4096 with a quarter of one window's quantization, and keep the code whose f is nearest fs/4. A single window leaves up to one count (0.39%), on top of half a bank step and the test-mode offset, which in the model costs the SNDR limit at ss_cold (see the model's results). The `testmode` bench counts one window, which measures the same frequency.
 
 ## Tools and commands
 
@@ -141,10 +141,14 @@ bash scripts/setup.sh && make check
 | `stability` | `pm_dm1_deg`, `pm_dm2_deg`, `pm_cm1_deg`, `pm_cm2_deg` | trim, then Middlebrook double injection at each OTA's outputs at both ends of both banks and at the chosen codes, margin at the highest unity crossing |
 | `startup` | `error_pct_fs`, `common_mode_error_v` | supply ramp from discharged nodes, then 120 converting cycles |
 | `trim` in `signoff/resonator.toml` | `f0_error_pct` | the drawn cell alone, extracted: two instances with the bridge, Rin, R12 and bench sources for IB and VCM, trimmed by AC pole fit |
+| `model` | `sndr_peak_db`, `thermal_snr_db`, `f0_error_verilator_pct`, `f0_error_icarus_pct`, `convert_plus_error_pct_fs`, `convert_minus_error_pct_fs` | block simulations at the corner set the real-number model's parameters (`hoisense/modelparams.py`), then Verilator runs the SNDR sweep and both simulators the centre-frequency check |
+| `counter_bench` | `failures` | the counter in Verilator, driven by the model's comparator in test mode and checked against the testbench's own count of every window |
+| `counter_reset` | `unknown_outputs` | 18 reset cases of the counter in Icarus, every output checked for x or z after reset |
+| `counter_flow` | `route_violations`, `setup_slack_ns`, `hold_slack_ns` | the PDK's stock OpenROAD flow on sky130hd with slow and fast Liberty and a 5% derate, then one OpenROAD session that times the routed counter at both corners |
 
 Every whole-circuit transient runs at trtol=3, and the bench's clock has a corner at the middle of each 2 ns ramp, where ngspice restarts with a short step just before the comparator switches. A step through the StrongARM's regeneration makes the comparator decide against its input (up to 85 mV at ngspice's default truncation tolerance, 26 mV at ss_cold at trtol 4), so trtol 3 is the loosest setting the benches can use. The test-mode bench sets xtrtol to 3 as well, because its XSPICE counter otherwise pulls trtol down to 1, and its COUNT, swing and frequency errors at the three corners were those of trtol 1 at about half the time (633 to 694 s against 1149 to 1313 s for the 755-cycle transient, not side by side). The carrier divider sets no limit. Its flops are clocked inverters that hold each level on an 18 fF capacitor with no loop to regenerate, so a long step across an edge of a flop's input cannot flip it, as it flipped the earlier NAND latches (`doc/failures.md`).
 
-The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
+The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, code search, loop synthesis, model parameters, SNDR, flow reports) has its own tests in `tests/`. `scripts/loop_coefficients.py` synthesizes the NTF, maps it to the four DAC weights and writes `circuits/dac_weights.spice`, which is committed with it.
 
 ### Model parameters
 
@@ -181,6 +185,18 @@ Note the following limits of the set:
 - The sense node holds 9.0 pF (bridge and pin), so tau is 24 ns at tt against the estimator's nominal 20 ns. The EXC edges come 2.5 to 5.2 ns after the CLK falling edge, where the model puts each packet.
 - Near f0 the second virtual ground moves by its output over the OTA gain and drives resonator 1 back through R12. With the DAC held, this round trip has a gain of 0.8 (ff_hot) to 8.6 (ss_cold) at fs/4. The model's cascade leaves it out.
 - A Q of tens of thousands (resonator 2 at ss_cold) is a nearly lossless resonator. The fits agree on it to 0.15%, and in the behavioural loop at ss_cold a Q2 of 3000 gives the same bits over 256 cycles.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug, and the check named below must go from pass to fail under it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `layout_miller_unit` | one of the two Miller units of the OTA's positive side left out, in the drawing and the schematic alike | `pm_dm_res1`, on the extracted cell |
+| `layout_open_unit` (`signoff/resonator.toml`) | one bank unit drawn without its connection | LVS |
+| `dac_rz1_halved` | each half of the RZ1 DAC cell built from a quarter of the RZ1 units instead of half | `sndr_peak`, through the model's measured DAC currents |
+| `bias_mirror_diode` | the bias block's PMOS mirror diode at half the width of its outputs | `power` |
+| `counter_short_window` | the counter closes its window after 511 comparisons | `counter_bench` |
 
 ## Layout
 

@@ -29,7 +29,30 @@ RESULTS_TABLE
 
 ## Interface
 
-INTERFACE_TABLE
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 2 MHz sampling clock, 50% duty. The comparator decides on the rising edge. |
+| RST_N | input | Active-low reset of the carrier divider and the counter |
+| VREF | input | 0.9 V bridge excitation and common-mode reference |
+| IREF | input | 10 uA into the pin, which sets every DAC current and both OTAs' bias |
+| EXC_P, EXC_N | output | Bridge excitation, VREF and VSS in antiphase at fs/4 |
+| SNS_P, SNS_N | input | Bridge sense nodes, each with about 2.5 kOhm of on-chip Rin to the first resonator |
+| DOUT | output | One-bit output, valid a few nanoseconds after each CLK rising edge |
+| CAR | output | Carrier phase, high while EXC_P is at VREF |
+| FTRIM1[8:0], QTRIM1[4:0] | input | Frequency and Q codes of resonator 1 |
+| FTRIM2[8:0], QTRIM2[4:0] | input | Frequency and Q codes of resonator 2 |
+| TEST | input | Production test mode |
+| COUNT[9:0] | output | Comparator toggles in the last 512-cycle window while TEST is high |
+| DONE | output | High once the first window after TEST rose has closed |
+
+| Field | Bits | Function |
+|---|---|---|
+| FTRIM1, FTRIM2 | 9 | Frequency bank. Each code adds one 42.5 fF unit to Cn and two to Cp on each side, so f0 falls as the code rises. |
+| QTRIM1, QTRIM2 | 5 | Q bank. Each step adds 50 fF to Cp and removes 25 fF from Cn, which lowers the damping with little change of f0. Code 0 is damped at every corner and code 31 oscillates. |
+| TEST | 1 | High: DAC parked, carrier held, limiter and growth path on, counter running. Low: normal conversion, counter cleared. |
+
+The analog top level is `circuits/hoisense.spice` and the counter is `rtl/toggle_counter.sv`.
 
 ## Using the converter
 
@@ -46,11 +69,12 @@ The production trim measures each resonator's centre frequency with the loop ope
 1. Raise TEST. The DAC is parked, the carrier stops, the limiter and the growth path of both resonators are switched in, and the counter starts.
 2. Set the Q code of the resonator under test to 31 and the other resonator's Q code to 0. Set the frequency code under test.
 3. Wait at least 1 ms (four counter windows), then read COUNT. The oscillation frequency is f = COUNT x fs / 1024, and DONE is high once the first window has closed.
-4. Because f falls about as 1/(332 + code), one reading predicts the code nearest fs/4. Set that code and read COUNT again to confirm it.
-5. Trim the second resonator the same way, with the first at Q code 0.
-6. Lower TEST and set each resonator's Q code to the highest code that is still damped.
+4. Because f falls about as 1/(332 + code), one reading predicts the code nearest fs/4. Set that code.
+5. At that code and at each neighbour, add the COUNT of four consecutive windows, read every 512 cycles of CLK after DONE rises. The sum gives f = sum x fs / 4096. Keep the code whose f is nearest fs/4.
+6. Trim the second resonator the same way, with the first at Q code 0.
+7. Lower TEST and set each resonator's Q code to the highest code that is still damped.
 
-COUNT counts comparator toggles over 512 clock cycles, so one count is 0.39% of fs/4. The test-mode frequency lies a little below the AC centre frequency because of the limiter. The results table gives that offset at each corner.
+COUNT counts comparator toggles over 512 clock cycles, so one count is 0.39% of fs/4, and the sum of four windows resolves 0.1%. The windows follow each other without a gap, so their sum is the count of one 2048-cycle window. The test-mode frequency lies a little below the AC centre frequency because of the limiter, and the results table gives that offset at each corner. A trim from single windows can leave both resonators about 1% off at ss_cold, which the model puts below 80 dB of SNDR.
 
 ## Power
 
