@@ -11,6 +11,10 @@ TARGET = 500e3
 SWEEP = (250e3, 1.1e6, 240)
 TOP_OUTPUTS = ("xdut.outp1", "xdut.outn1", "xdut.outp2", "xdut.outn2")
 
+# Q-code fits further than this from the frequency code's own f0 are no fits of the resonator
+F0_SPAN = 0.1
+UNDAMPED_Q = -1e-3
+
 
 class Trimmer:
     """AC runs of the top level in normal operation, clock held high and carrier in reset, in one ngspice session.
@@ -125,11 +129,20 @@ def trim_resonator(trimmer, setting, which, log=print):
     ftrim, f0, count = trimsearch.choose_frequency_code(lambda code: trimmer.f0(codes(start, which, ftrim=code), which), TARGET)
     log(f"resonator {which}: frequency code {ftrim} gives {f0:.0f} Hz at Q code 16 ({count} runs)")
     at_code = codes(setting, which, ftrim=ftrim)
+
+    def q_at(code, shifted=False):
+        fit = trimmer.fit(codes(at_code, which, qtrim=code), which, shifted)
+        if abs(fit.f0_hz / f0 - 1) <= F0_SPAN:
+            return fit.q
+
+        # The Q bank holds f0 within 2%. A fit far from it was linearised at a transient
+        # operating point taken from an oscillation, which only an undamped code gives.
+        log(f"resonator {which}: Q code {code} fits {fit.f0_hz:.0f} Hz, so it oscillates")
+        return UNDAMPED_Q
+
     # A Q code a hair from the threshold once fitted to Q = 1.5 on another machine, so a code
     # that breaks the trend is measured again on a shifted frequency grid
-    qtrim, q, count = trimsearch.choose_q_code(
-        lambda code: trimmer.q(codes(at_code, which, qtrim=code), which),
-        remeasure=lambda code: trimmer.q(codes(at_code, which, qtrim=code), which, shifted=True))
+    qtrim, q, count = trimsearch.choose_q_code(q_at, remeasure=lambda code: q_at(code, shifted=True))
     log(f"resonator {which}: Q code {qtrim} gives Q = {q:.0f} ({count} runs)")
 
     # Recheck the frequency code at the chosen Q code

@@ -24,6 +24,9 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
 - 1.62 to 1.98 V, -40 to 125 C, 1.73 mW at 1.8 V (extracted resonators, results table below).
 - First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS, and simulated from its extracted netlist in every whole-circuit bench.
+- A real-number SystemVerilog model of the modulator, run in Verilator and Icarus, whose parameters come from block simulations of the transistors at each corner and which carries the SNDR records.
+- The test-mode counter signed off in logic: a self-checking testbench around the model, a reset test in Icarus, and the stock OpenROAD flow on sky130hd.
+- The user guide with the main curves is `doc/datasheet.md`.
 
 ## Results
 
@@ -58,6 +61,7 @@ The figures below come from `.ci/run` on a clean clone of commit 14844c7 on 8 co
 (6) `stability` bench: Middlebrook double injection at each OTA's outputs inside its resonator, with the bridge, Rin, the coupling resistors, the DAC and the comparator in place, at -40, 27 and 125 C. Each margin is the worst over both ends of the frequency bank, both ends of the Q bank and the codes chosen at that corner and temperature. Pairs are resonator 1, resonator 2.
 (7) `power` bench: VDD, VREF and IREF power averaged over 32 converting cycles at 1.8 V, 27 C.
 (8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
+(9) `model` bench: the parameters of the real-number model come from this corner's block simulations (`hoisense/modelparams.py`). The SNDR sweep detunes both resonators as the production trim leaves them, by the test-mode error of (5) in the clean-clone run of 14844c7 plus one count of four summed windows (0.10%) and half the largest bank step (0.25%), with the second resonator once on the same side and once on the other, and reports the worse. Each record holds 2^18 samples after 4096 settling cycles with a Hann window, the 1 kHz band holds 132 bins of 7.6 Hz, and the imbalance is a sine of 214 Hz at 0.5 to 1.0 of full scale, so the signal is two sidebands at fs/4 +/- 214 Hz. The noise is an estimate from `.noise` of the input path with CLK held, injected as a white current at the first resonator's virtual ground. The model's imbalance error comes from the same 256-cycle conversion and estimator as (1), without noise, and the last row is its difference from (1).
 
 The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
 
@@ -113,7 +117,7 @@ To measure a resonator's centre frequency in production, raise TEST with the fre
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Magic, make and Python 3 with numpy, scipy and pytest. `scripts/setup.sh` installs whatever of these is missing, except `signoff` itself. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator, Magic, make, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots). `scripts/setup.sh` installs whatever of these is missing from the package archive, and stops with a message where `signoff`, OpenROAD, Yosys or the flow scripts are missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 To run one conversion of a +0.45 pF bridge at the typical corner, which prints the recovered imbalance (`recovered_pf`) after a trim and a 256-cycle transient of about 12 minutes:
 
