@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The tester trims from COUNT with a 0.39% step and a 1% allowance, while CI judges SNDR with AC-fitted codes, so parts trimmed as planned could miss 80 dB.
      - major
      - The SNDR row must run with both resonators offset by their measured test-mode error plus the remaining count error.
-     - ``model`` bench, which detunes both resonators from their AC centre frequencies by the test-mode error that the ``testmode`` bench measured at that corner plus one COUNT (0.39%) and half the largest bank step (0.25%), the second resonator once on each side, and reports the worse peak. DR14_RESULT
+     - ``model`` bench, which detunes both resonators from their AC centre frequencies by the test-mode error that the ``testmode`` bench measured at that corner plus one COUNT (0.39%) and half the largest bank step (0.25%), the second resonator once on each side, and reports the worse peak. The tester adds four consecutive COUNT windows, because single windows left 79.3 dB at ss_cold in a run outside CI on the parameters of the clean-clone run of 1ba9a99. In the clean-clone CI run of 8ab98b0: 81.7, 83.5 and 82.0 dB at ss_cold, tt and ff_hot, against 83.6, 83.7 and 82.6 dB at the AC-fitted codes (model).
    * - DR15
      - At ss_cold the OTA's standard-threshold common-mode diodes left the sense pair 83 mV for an 81 mV saturation voltage, and mismatch seeds 2 and 18 latched with the outputs near 1.15 V and 6 dB of gain.
      - blocker
@@ -141,12 +141,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Once the resonator is drawn, the Miller fault in ``circuits/ota.spice`` no longer reaches the simulation.
      - blocker
      - The whole-circuit benches simulate the extracted cell, and the fault is ``tests/faults/layout_miller_unit.patch``, which gives the positive side one of its two Miller units in the drawing and in the schematic alike; ``make layout`` rebuilds the GDS and the extracted netlist under the fault. The schematic takes part because signoff simulates the project's extraction only when it matches the schematic, so a slip in the drawing alone is LVS's to catch (the open-unit fault of ``signoff/resonator.toml``), and this one is left to the stability rows.
-     - The faults check of ``signoff/hoisense.toml``. A hand run of ``stability`` at ss_cold under the patch read 54.4 deg (resonator 1) and 48.7 deg (resonator 2) at 125 C, against 65.1 and 59.2 deg without it. ``signoff run signoff/hoisense.toml --only faults`` on the merged extraction, outside CI: pm_dm_res1 from 54.30 deg (ss_cold, 125 C) to 66.87 deg.
+     - The faults check of ``signoff/hoisense.toml``. A hand run of ``stability`` at ss_cold under the patch read 54.4 deg (resonator 1) and 48.7 deg (resonator 2) at 125 C, against 65.1 and 59.2 deg without it. ``signoff run signoff/hoisense.toml --only faults`` on the merged extraction, outside CI: pm_dm_res1 from 54.30 deg (ss_cold, 125 C) to 66.87 deg. In the clean-clone CI runs of ccf0ee8 and c4973e6 the catch was voided by a Q search at ff_hot, 27 C that gave no value (``doc/failures.md``), and the search now survives both cases. In the clean-clone CI run of 8ab98b0 the fault was caught with every run giving a value.
    * - DR27
      - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
      - major
      - Every frequency-bank bit is built from the one 42.5 fF unit in the schematic, and the Q bank from its own 25 fF unit. Both banks have rings of dummy units tied to VSS, and the Q bank's empty slots hold dummies.
-     - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before), and 0.484 to 0.495% in the clean-clone run of 14844c7, with bits 8 to 5 in ruler order around one centroid.
+     - ``bank_step`` at three corners on the extracted cell: 0.466 to 0.492% in the clean-clone run of 6f6a5e2 (0.266 to 0.270% on the schematic before), and 0.484 to 0.495% in the clean-clone run of 14844c7, with bits 8 to 5 in ruler order around one centroid, and 0.484 to 0.494% in the clean-clone run of 8ab98b0 with dummy rings around both banks.
    * - DR28
      - The mismatch row took f0 from the resonator and the OTA's gain from a separate fixture with its own draws.
      - major

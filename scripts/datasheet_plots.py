@@ -92,7 +92,7 @@ def plot_spectrum_and_sweep(spec, spectrum_output, sweep_output, corner_for_spec
         axes.grid(alpha=0.3)
         axes.axvspan((F0 - model.BAND / 2) * 1e-3, (F0 + model.BAND / 2) * 1e-3, color="tab:orange", alpha=0.3)
     wide.set_ylabel("power per bin (dB, bitstream of +/-1)")
-    wide.set_title(f"Model at {corner_for_spectrum}, {amplitude:.2f} FS, 2^16 samples, Hann")
+    wide.set_title(f"Model at {corner_for_spectrum}, {amplitude:.2f} FS, 2^{model.RECORD.bit_length() - 1} samples, Hann")
     narrow.set_xlim((F0 - 20e3) * 1e-3, (F0 + 20e3) * 1e-3)
     narrow.set_title("around fs/4 (band shaded)")
     figure.tight_layout()
@@ -102,7 +102,8 @@ def plot_spectrum_and_sweep(spec, spectrum_output, sweep_output, corner_for_spec
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner, results in sweeps.items():
         amplitudes, values = np.array(results).T
-        axes.plot(20 * np.log10(amplitudes), values, "o-", color=COLOURS[corner], label=corner, markersize=4)
+        axes.plot(20 * np.log10(amplitudes), values, "o--" if corner == "ss_cold" else "o-", color=COLOURS[corner],
+                  label=corner, markersize=4)
     axes.axhline(80, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("imbalance amplitude (dB of 1 pF)")
     axes.set_ylabel("SNDR in 1 kHz at fs/4 (dB)")

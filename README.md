@@ -30,30 +30,36 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 14844c7 on 8 cores, which ended SIGNOFF OPEN for `signoff/hoisense.toml` (only the real-number model's and the counter's rows are open) and SIGNOFF PASS for `signoff/resonator.toml`. Every whole-circuit bench simulated both resonators from the drawn cell's extracted netlist (the project's own extraction, see Layout) and every other block from its schematic in `circuits/`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
+The figures below come from `.ci/run` on a clean clone of commit 8ab98b0 on 8 cores, which ended SIGNOFF PASS for both `signoff/hoisense.toml` and `signoff/resonator.toml`, with `signoff/pending` empty. Every whole-circuit bench simulated both resonators from the drawn cell's extracted netlist (the project's own extraction, see Layout) and every other block from its schematic in `circuits/`. signoff labels these figures as schematic ones, because four of the five blocks are. Model figures are marked (9). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high).
 
 | Parameter | ss_cold | tt | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Imbalance error at +0.45 pF, 256 cycles (1) | 0.65 | 0.06 | 0.35 | 3 (tt), 5 | % FS |
-| Imbalance error at -0.9 pF, 256 cycles (1) | 1.25 | 0.29 | 0.77 | 3 (tt), 5 | % FS |
-| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.18, 0.20 | 0.23, 0.23 | 0.26, 0.28 | | V |
-| Centre frequency of resonator 1 after trim (2) | +0.018 | +0.065 | -0.075 | +/-1 | % |
-| Centre frequency after trim, drawn cell alone (3) | +0.029 | +0.059 | +0.070 | +/-1 | % |
-| Largest step between adjacent frequency codes (2) | 0.495 | 0.491 | 0.484 | 1 | % |
+| Imbalance error at +0.45 pF, 256 cycles (1) | +0.55 | +0.04 | -0.34 | 3 (tt), 5 | % FS |
+| Imbalance error at -0.9 pF, 256 cycles (1) | -1.22 | -0.21 | +0.76 | 3 (tt), 5 | % FS |
+| Peak swing per side of resonators 1 and 2 at -0.9 pF (1) | 0.20, 0.20 | 0.23, 0.22 | 0.27, 0.29 |  | V |
+| Centre frequency of resonator 1 after trim (2) | +0.015 | +0.061 | -0.080 | +/-1 | % |
+| Centre frequency after trim, drawn cell alone (3) | +0.026 | +0.056 | +0.065 | +/-1 | % |
+| Largest step between adjacent frequency codes (2) | 0.494 | 0.491 | 0.484 | 1 | % |
 | Centre frequency before trim, middle code (2) | +29.4 | -6.6 | -32.4 | reported | % |
-| Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 216, 19 | 63, 19 | 0 to 511, 0 to 31 | |
-| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -86, 1716 | 24, -40, 976 | 17, -28, 659 | | |
-| f2 - f1 at the chosen codes (2) | +0.024 | -0.027 | +0.208 | | % |
-| Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 | | | 39 of 40 | |
-| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.5 | | | 34 | dB |
-| Test-mode frequency against AC centre frequency (5) | -0.320 | -0.048 | -0.065 | +/-1 | % |
-| Test-mode swing per side over the counted window (5) | 0.116 | 0.124 | 0.170 to 0.171 | | V |
-| Phase margin, differential, worst of -40/27/125 C (6) | 64.9, 59.1 | 68.1, 63.1 | 72.5, 68.1 | 55 | deg |
-| Phase margin, common mode, worst of -40/27/125 C (6) | 76.6, 77.8 | 79.9, 81.0 | 82.3, 83.4 | 55 | deg |
-| Power while converting (7) | | 1.73 | | 2.5 | mW |
-| Imbalance error after a supply ramp from zero (8) | 0.40 | | | 10 | % FS |
+| Chosen frequency and Q code of resonator 1 (2) | 444, 23 | 216, 19 | 63, 19 | 0 to 511, 0 to 31 |  |
+| Q of resonator 1 at Q code 0, at 31 and trimmed (2) | 29, -86, 1586 | 24, -40, 921 | 17, -28, 629 |  |  |
+| f2 - f1 at the chosen codes (2) | +0.024 | -0.026 | +0.208 |  | % |
+| Mismatch samples passing at 1.62 V, -40 C (4) | 40 of 40 |  |  | 39 of 40 |  |
+| OTA gain at 500 kHz in place, least of 40 samples (4) | 39.8 |  |  | 34 | dB |
+| Test-mode frequency against AC centre frequency (5) | -0.317 | -0.044 | -0.060 | +/-1 | % |
+| Test-mode swing per side over the counted window (5) | 0.117 to 0.118 | 0.123 to 0.123 | 0.170 to 0.171 |  | V |
+| Phase margin, differential, worst of -40/27/125 C (6) | 64.9, 59.1 | 68.1, 63.0 | 72.5, 68.1 | 55 | deg |
+| Phase margin, common mode, worst of -40/27/125 C (6) | 76.6, 77.8 | 79.8, 81.0 | 82.3, 83.4 | 55 | deg |
+| Power while converting (7) |  | 1.73 |  | 2.5 | mW |
+| Imbalance error after a supply ramp from zero (8) | 0.10 |  |  | 10 | % FS |
+| Peak SNDR in 1 kHz at fs/4, production trim (9) | 81.7 | 83.5 | 82.0 | 80 | dB |
+| Peak SNDR at the AC-fitted codes (9) | 83.6 | 83.7 | 82.6 |  | dB |
+| Thermal SNR at full scale, estimate from .noise (9) | 86.2 | 86.2 | 85.1 | reported | dB |
+| Model centre frequency, Verilator and Icarus (9) | -0.0006, -0.0006 | -0.0006, -0.0006 | -0.0006, -0.0006 | +/-0.5 | % |
+| Model imbalance error at +0.45 and -0.9 pF (9) | +0.68, -1.38 | +0.18, -0.40 | -0.15, +0.23 |  | % FS |
+| Model less transistors, imbalance at +0.45 and -0.9 pF (9) | +0.13, -0.16 | +0.14, -0.19 | +0.19, -0.53 |  | % FS |
 
-(1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
+(1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale, with its sign.
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
 (3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources.
 (4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session.
@@ -63,7 +69,9 @@ The figures below come from `.ci/run` on a clean clone of commit 14844c7 on 8 co
 (8) `startup` bench: supply ramp over 10 us with every node at 0 V, then 120 converting cycles at +0.45 pF. Project row, not a specification limit.
 (9) `model` bench: the parameters of the real-number model come from this corner's block simulations (`hoisense/modelparams.py`). The SNDR sweep detunes both resonators as the production trim leaves them, by the test-mode error of (5) in the clean-clone run of 14844c7 plus one count of four summed windows (0.10%) and half the largest bank step (0.25%), with the second resonator once on the same side and once on the other, and reports the worse. Each record holds 2^18 samples after 4096 settling cycles with a Hann window, the 1 kHz band holds 132 bins of 7.6 Hz, and the imbalance is a sine of 214 Hz at 0.5 to 1.0 of full scale, so the signal is two sidebands at fs/4 +/- 214 Hz. The noise is an estimate from `.noise` of the input path with CLK held, injected as a white current at the first resonator's virtual ground. The model's imbalance error comes from the same 256-cycle conversion and estimator as (1), without noise, and the last row is its difference from (1).
 
-The figures of the real-number model (peak SNDR, thermal SNR, model centre frequency) and of the counter's own checks do not exist yet. They are listed in `signoff/pending`.
+The counter's own checks ran once, at tt, because no corner bears on them. The self-checking testbench found 0 failures in 6819 checks over 12 windows, the reset test found 0 unknown outputs in its 18 cases, and the stock flow routed the counter with 0 violations, a worst setup slack of 394.14 ns and a worst hold slack of 0.29 ns over the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate.
+
+Outside CI, on the parameters that the `model` bench measured in the clean-clone run of 1ba9a99, a production trim from single COUNT windows gave 79.3, 82.0 and 80.4 dB of peak SNDR at ss_cold, tt and ff_hot, which misses the limit at ss_cold. The four-window trim of the datasheet gave 81.4, 83.5 and 82.0 dB on the same parameters.
 
 ## Outside the locked corners
 
@@ -131,7 +139,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`. The clean-clone run of commit 14844c7 took 1525 s on 8 cores, within the aim of 30 minutes, and `signoff/hoisense.toml`'s spec check took 1105 s of it. Two earlier clean-clone runs of the same code with the bank bits in plain order, of commits 1b12cfe and edd4d3a, took 1681 and 1709 s. Their figures matched each other to the printed digits except the converting transients, where the imbalance errors moved by up to 0.05% FS and the start-up error read 0.48% FS against 0.20%. The comparator's first decision, taken from its latch's symmetric operating point (`doc/failures.md`), is the likely cause, which was not checked. The 256-cycle imbalance transients take up to 8 minutes of their 40-minute limit and the test-mode runs 10 to 12 minutes of 90. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`, and runs both configurations at once. The clean-clone run of commit 8ab98b0 took 1895 s on 8 cores, 95 s over the aim of 30 minutes. Of that, `signoff/hoisense.toml` took 1298 s for its spec check and 515 s for its four faults, and `signoff/resonator.toml` finished within that time. In the clean-clone run of 1ba9a99 the 256-cycle imbalance transients took 391 to 474 s of their 40-minute limit, the test-mode runs 705 to 803 s of 90 minutes and the model runs 97 to 181 s of 20 minutes. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time of the spec check. The clean-clone run of 14844c7, before the model, the counter's checks and three of the faults, took 1525 s. Runs of the same code have differed in their converting transients by up to 0.05% FS of imbalance error and in the start-up error by 0.3% FS, most likely because the comparator's first decision is taken from its latch's symmetric operating point (`doc/failures.md`), which was not checked.
 
 ## Benches
 
@@ -214,7 +222,7 @@ The simulated netlist is the project's own extraction, named by the `extracted` 
 - The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
 - The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
 
-The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 14844c7), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3460 MIM units (dummies included), 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 70 devices.
+The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 8ab98b0), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3460 MIM units (dummies included), 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 70 devices.
 
 ![Resonator layout](doc/resonator_layout.png)
 
@@ -235,6 +243,8 @@ Every figure here is measured side by side with a landed commit on the same busy
 | Supply current | 953.997 uA | 953.730 uA | |
 
 CAR lasted exactly four clocks throughout in both. Their DOUT bits differ, because the comparator's first decision is taken from its latch's symmetric operating point (`doc/failures.md`).
+
+The Q bank's dummy ring left that cost as it was. The same deck run side by side on commits ccf0ee8 and 8ab98b0, at a load average of about 9 while a `signoff run` used the cores, took 88.2 and 81.3 s of transient analysis time (1.84 and 1.69 s a clock cycle, a ratio of 0.92) with 37250 and 37275 Newton iterations, and a supply current of 953.710 uA in both.
 
 The rows below are from the schematic. The comparison against 8d8733a, whose carrier divider was built from NAND latches, isolates the new flops and trtol 3. Each row is the 48-cycle `power` deck at tt with DOUT and CAR saved and the comparator's latch started with LQ high, both trees run at once on 8 cores at a load average of 2.3 to 2.9:
 
@@ -276,6 +286,7 @@ At that commit a whole-circuit clock cycle cost about 4 s of CPU on a busy machi
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide, with the characteristics over corners, the interface, the trim procedure and the main curves (`make plots`, `scripts/datasheet_plots.py`).
 - `doc/design_review.rst`: findings of the plan's review and the test that covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `signoff/pending`: every unmet figure and every part not built yet, with its reason.

@@ -25,7 +25,30 @@ hoisense digitizes a differential capacitive bridge on SKY130. A fourth-order co
 
 ## Characteristics
 
-RESULTS_TABLE
+The figures come from the clean-clone CI run of commit 8ab98b0, which ended SIGNOFF PASS for both configurations. Min and max are taken over the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors low) and ff_hot (1.98 V, 125 C, resistors and capacitors high). Typ is tt. Transistor figures come from the whole circuit with both resonators simulated from the drawn cell's extracted netlist and every other block from its schematic.
+
+| Parameter | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| Imbalance error at +0.45 pF, 256 cycles | -0.34 | +0.04 | +0.55 | +/-3 (tt), +/-5 | % FS | transistors (1) |
+| Imbalance error at -0.9 pF, 256 cycles | -1.22 | -0.21 | +0.76 | +/-3 (tt), +/-5 | % FS | transistors (1) |
+| Peak SNDR in 1 kHz at fs/4, production trim | 81.7 | 83.5 | 83.5 | 80 min | dB | model (2) |
+| Thermal SNR at full scale, estimate | 85.1 | 86.2 | 86.2 |  | dB | .noise (2) |
+| Centre frequency of resonator 1 after trim | -0.080 | +0.061 | +0.061 | +/-1 | % | transistors (3) |
+| Centre frequency before trim, middle code | -32.4 | -6.6 | +29.4 |  | % | transistors (3) |
+| Largest frequency-bank step | 0.484 | 0.491 | 0.494 | 1 max | % | transistors (3) |
+| Test-mode frequency against AC centre frequency | -0.317 | -0.044 | -0.044 | +/-1 | % | transistors (4) |
+| OTA phase margin, differential | 59.1 | 63.0 | 68.1 | 55 min | deg | transistors (5) |
+| OTA phase margin, common mode | 76.6 | 79.8 | 82.3 | 55 min | deg | transistors (5) |
+| Power while converting, 1.8 V, 27 C | | 1.73 | | 2.5 max | mW | transistors (6) |
+| Mismatch samples passing, 1.62 V, -40 C, slow | 40 of 40 | | | 39 of 40 min | | transistors (7) |
+
+(1) 256 clock cycles of the whole circuit after a trim by AC pole fit, with the bridge as four capacitors and 1 pF of pin capacitance on each node. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
+(2) Real-number model with its parameters measured from block simulations at the corner, both resonators detuned as the four-window production trim leaves them. A sine of the imbalance at 214 Hz gives two sidebands at fs/4 +/- 214 Hz, each record holds 2^18 samples after 4096 settling cycles with a Hann window, and the 1 kHz band holds 132 bins of 7.6 Hz. The thermal SNR is an estimate from `.noise` with CLK held, for a constant full-scale imbalance.
+(3) AC runs of the whole circuit with CLK held and pole fits of the first resonator with all its real loads. The untrimmed figure is taken at frequency code 256.
+(4) The trim procedure below with one 512-cycle window, against the AC centre frequency at the same frequency code.
+(5) Loop gain of each OTA inside its resonator by double injection, worst over both ends of both banks and the chosen codes, at -40, 27 and 125 C.
+(6) VDD, VREF and IREF power averaged over 32 converting cycles.
+(7) 40 fixed-seed mismatch samples of the PDK's models, each with its own frequency trim, passing when f0 lies within 1% of fs/4 and the OTA's gain at 500 kHz is 34 dB or more.
 
 ## Interface
 
@@ -78,7 +101,7 @@ COUNT counts comparator toggles over 512 clock cycles, so one count is 0.39% of 
 
 ## Power
 
-POWER_TEXT
+The converter draws 1.73 mW at 1.8 V and 27 C while converting (typical corner, the `power` bench in the CI run above). VDD carries 1.72 mW, and VREF and IREF carry 0.007 mW each. The OTA and DAC currents are mirrored from IREF.
 
 ## Noise and the model
 
@@ -88,4 +111,20 @@ The peak SNDR comes from the real-number SystemVerilog model (`model/hoisense_mo
 
 ## Plots
 
-PLOTS
+![Centre frequency against FTRIM1 code](centre_frequency.png)
+
+The first resonator's centre frequency against its frequency code at the three corners, at Q code 16. The points are the AC pole fits that the trim bench made in the CI run above, and the curves join them with 1/f^2 linear in the code.
+
+![Output spectrum](spectrum.png)
+
+The model's output spectrum at tt with a full-scale sine of the imbalance, on the parameters that the `model` bench measured in the CI run above, at the AC-fitted codes. The band is shaded.
+
+![SNDR against amplitude](sndr_sweep.png)
+
+SNDR in the 1 kHz band against the imbalance amplitude at the AC-fitted codes. The floor is the `.noise` estimate, so SNDR rises by 1 dB a dB up to full scale.
+
+![Resonator layout](resonator_layout.png)
+
+The drawn resonator: the OTA at the top, the fixed Cn and Cp below it, the frequency bank's array with the Q banks at its two sides, and the bank switches and code inverters at the bottom. It covers 1.23 mm2.
+
+`make plots` redraws the first three from the run folders of the last `signoff run signoff/hoisense.toml`, and `make picture` the layout.
