@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Q = 100 leaves the NTF zeros 0.0079 off the unit circle (85 dB), and a shared frequency code leaves the second resonator 1.7% off the first (74 dB).
      - blocker
      - Q of 300 or more from a fine Q bank, frequency LSB near 0.2%, separate FTRIM2 and QTRIM2.
-     - ``trim`` bench prints ``q1_trimmed``, ``q2_trimmed`` and ``f2_minus_f1_pct``. The ``model`` bench that runs the fitted values is not built yet and is listed in ``signoff/pending``.
+     - ``trim`` bench prints ``q1_trimmed``, ``q2_trimmed`` and ``f2_minus_f1_pct``. The ``model`` bench runs the fitted values at each corner: 83.6, 83.7 and 82.6 dB of peak SNDR at the AC-fitted codes (ss_cold, tt, ff_hot) in the clean-clone CI run of 8ab98b0 (model).
    * - DR4
      - An 80 ns input network lags the input by 14 degrees, so a single-phase correlation reads 0.941 of the truth, and DAC1's weight is a difference, so its ratio errors count 1.7 times.
      - blocker
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - DAC1 noise is 1.6 pA/rtHz and the scaled impedance raises the resistor and OTA terms, so the SNR falls to about 85 dB.
      - major
      - OTA input noise target of 5 nV/rtHz and a noise budget of 2.6 pA/rtHz per side. The OTA reaches 6.9 nV/rtHz at tt in its own fixture, above the target.
-     - ``model.thermal_snr_db`` from ``.noise``. Not built yet, listed in ``signoff/pending``.
+     - ``model.thermal_snr_db`` from ``.noise``, an estimate: 86.2, 86.2 and 85.1 dB at ss_cold, tt and ff_hot in the clean-clone CI run of 8ab98b0, from 1.96 to 2.22 pA/rtHz of equivalent input noise, which is the budget's 2.6 pA/rtHz per side expressed as the differential current (1.84 pA/rtHz), and 6 to 21% above it.
    * - DR6
      - High Q collapses the loop gain near f0, so a margin read at the first crossing reads 3 to 8 degrees.
      - major

@@ -45,7 +45,7 @@ The figures come from the clean-clone CI run of commit 8ab98b0, which ended SIGN
 (1) 256 clock cycles of the whole circuit after a trim by AC pole fit, with the bridge as four capacitors and 1 pF of pin capacitance on each node. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
 (2) Real-number model with its parameters measured from block simulations at the corner, both resonators detuned as the four-window production trim leaves them. A sine of the imbalance at 214 Hz gives two sidebands at fs/4 +/- 214 Hz, each record holds 2^18 samples after 4096 settling cycles with a Hann window, and the 1 kHz band holds 132 bins of 7.6 Hz. The thermal SNR is an estimate from `.noise` with CLK held, for a constant full-scale imbalance.
 (3) AC runs of the whole circuit with CLK held and pole fits of the first resonator with all its real loads. The untrimmed figure is taken at frequency code 256.
-(4) The trim procedure below with one 512-cycle window, against the AC centre frequency at the same frequency code.
+(4) Steps 1 to 3 of the trim procedure below at a frequency code 40 codes from the trimmed one, with a 1.2 uA kick into the sense pins and 240 cycles of growth in place of the 1 ms wait, and one 512-cycle window, against the AC centre frequency at the same frequency code.
 (5) Loop gain of each OTA inside its resonator by double injection, worst over both ends of both banks and the chosen codes, at -40, 27 and 125 C.
 (6) VDD, VREF and IREF power averaged over 32 converting cycles.
 (7) 40 fixed-seed mismatch samples of the PDK's models, each with its own frequency trim, passing when f0 lies within 1% of fs/4 and the OTA's gain at 500 kHz is 34 dB or more.
@@ -107,7 +107,7 @@ The converter draws 1.73 mW at 1.8 V and 27 C while converting (typical corner, 
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The thermal noise figures here are therefore an estimate from `.noise` of the input path with CLK held, referred to an equivalent input current at the first resonator's virtual ground at fs/4. The estimate leaves out the switched DAC's noise while its cells steer, the comparator's noise and any noise folded by sampling.
 
-The peak SNDR comes from the real-number SystemVerilog model (`model/hoisense_model.sv`), run in Verilator. The `model` bench measures its parameters at each corner from block simulations of the transistors: both resonators' pole fits with their real loads at the trim codes, the DAC's pulse currents and edges, the comparator-to-DAC delay, the input network's time constant and the `.noise` estimate. The SNDR sweep runs with both resonators detuned as the production trim leaves them, which is explained below the results table. A tone in the imbalance 214 Hz from fs/4 is swept in amplitude, each record holds 2^16 samples after 4096 settling cycles, and the 1 kHz band around fs/4 holds 33 bins of 30.5 Hz.
+The peak SNDR comes from the real-number SystemVerilog model (`model/hoisense_model.sv`), run in Verilator. The `model` bench measures its parameters at each corner from block simulations of the transistors: both resonators' pole fits with their real loads at the trim codes, the DAC's pulse currents and edges, the comparator-to-DAC delay, the input network's time constant and the `.noise` estimate. The SNDR sweep runs with both resonators detuned as the production trim leaves them: by the test-mode offset at that corner, one count of the four-window sum (0.10%) and half the largest bank step (0.25%), with the second resonator once on each side of the first. Note (2) of the table gives the record. The model and the transistors convert the same 256-cycle records at +0.45 and -0.9 pF, and their recovered imbalances agree within 0.2% FS at every corner except -0.9 pF at ff_hot, where the model reads 0.53% FS lower. The model treats the two resonators as a cascade. Near f0 the second resonator's virtual ground also drives the first one back through R12, which the model leaves out.
 
 ## Plots
 
