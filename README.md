@@ -125,7 +125,7 @@ To measure a resonator's centre frequency in production, raise TEST with the fre
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator, Magic, make, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots). `scripts/setup.sh` installs whatever of these is missing from the package archive, and stops with a message where `signoff`, OpenROAD, Yosys or the flow scripts are missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator, Magic, make, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots). `scripts/setup.sh` installs whatever of these is missing from the package archive, and stops with a message where `signoff`, OpenROAD, Yosys or the flow scripts are missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `signoff run --release`, which allows nothing open, was run on each configuration in the clean clone of 8ab98b0 after its CI run, outside CI. Both ended SIGNOFF PASS: `signoff/hoisense.toml` with its spec check (20 of 20 items, 1318 s) and its four faults (454 s), and `signoff/resonator.toml` with every check. The stretch rows were printed and gate nothing. The 90 dB stretch SNDR was missed (81.7 to 83.5 dB), and the single-count trim stretch row was met (0.41 to 0.71%).
 
 To run one conversion of a +0.45 pF bridge at the typical corner, which prints the recovered imbalance (`recovered_pf`) after a trim and a 256-cycle transient of about 12 minutes:
 
