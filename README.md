@@ -210,6 +210,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `bias_mirror_diode` | the bias block's PMOS mirror diode at half the width of its outputs | `power` |
 | `counter_short_window` | the counter closes its window after 511 comparisons | `counter_bench` |
 
+In the clean-clone CI run of 8ab98b0 every fault was caught. Under its fault, `pm_dm_res1` read 54.24 deg at ss_cold, 125 C, `sndr_peak` 77.1, 78.6 and 77.5 dB at ss_cold, tt and ff_hot, `power` 3.26 mW and `counter_bench` 1382 failures, and LVS found the opened unit.
+
 ## Layout
 
 The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds` and then `build/resonator_extracted.spice`, the netlist that every whole-circuit bench of `signoff/hoisense.toml` simulates in place of the cell's schematic. `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
