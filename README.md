@@ -139,7 +139,7 @@ To build everything, run the tests and the whole sign-off, and print the open it
 bash scripts/setup.sh && make check
 ```
 
-`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`, and runs both configurations at once. The clean-clone run of commit 8ab98b0 took 1895 s on 8 cores, 95 s over the aim of 30 minutes. Of that, `signoff/hoisense.toml` took 1298 s for its spec check and 515 s for its four faults, and `signoff/resonator.toml` finished within that time. In the clean-clone run of 1ba9a99 the 256-cycle imbalance transients took 391 to 474 s of their 40-minute limit, the test-mode runs 705 to 803 s of 90 minutes and the model runs 97 to 181 s of 20 minutes. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time of the spec check. The clean-clone run of 14844c7, before the model, the counter's checks and three of the faults, took 1525 s. Runs of the same code have differed in their converting transients by up to 0.05% FS of imbalance error and in the start-up error by 0.3% FS, most likely because the comparator's first decision is taken from its latch's symmetric operating point (`doc/failures.md`), which was not checked.
+`.ci/run` runs the second command. `make check` also builds the resonator's layout and its extracted netlist (`make layout`) before `signoff run`, and runs both configurations at once. The clean-clone run of commit 8ab98b0 took 1895 s on 8 cores, 95 s over the aim of 30 minutes. Of that, `signoff/hoisense.toml` took 1298 s for its spec check and 515 s for its four faults, and `signoff/resonator.toml` finished within that time. In the clean-clone run of 1ba9a99 the 256-cycle imbalance transients took 391 to 474 s of their 40-minute limit, the test-mode runs 705 to 803 s of 90 minutes and the model runs 97 to 181 s of 20 minutes. signoff starts the runs in the order of the specification's rows, so the test-mode runs start only after the imbalance, trim and mismatch runs, and they set the wall time of the spec check. In the faults check each of the four faults ran on two of the eight cores (in the `--release` run below), so the Miller fault's nine stability runs, about 60 to 130 s each, set its wall time. The clean-clone run of 14844c7, before the model, the counter's checks and three of the faults, took 1525 s. Runs of the same code have differed in their converting transients by up to 0.05% FS of imbalance error and in the start-up error by 0.3% FS, most likely because the comparator's first decision is taken from its latch's symmetric operating point (`doc/failures.md`), which was not checked.
 
 ## Benches
 
