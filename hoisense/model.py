@@ -11,7 +11,7 @@ import numpy as np
 from scipy import optimize
 
 from hoisense import design, imbalance, sndr
-from hoisense.modelparams import design_parameters  # noqa: F401
+from hoisense.modelparams import design_parameters
 from hoisense.loop import F0, FS, T, Pulses
 from hoisense.spice import ROOT
 

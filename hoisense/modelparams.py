@@ -390,10 +390,7 @@ def run_blocks(vdd, log):
 
 def sweep_lines(setting, vdd, source, vectors, table, grid):
     """Control lines for one AC sweep in the trim session, driven by one current source."""
-    lines = []
-    for code in spice.all_code_sources(setting, vdd):
-        name, _, _, level = code.split()
-        lines.append(f"alter {name} dc={level}")
+    lines = spice.code_alters(setting, vdd)
     for name in INJECTIONS:
         lines.append(f"alter @{name}[acmag]={1 if name == source else 0}")
     lines.append(grid)

@@ -73,6 +73,15 @@ def all_code_sources(setting, vdd):
             + code_sources("FTRIM2", setting.ftrim2, 9, vdd) + code_sources("QTRIM2", setting.qtrim2, 5, vdd))
 
 
+def code_alters(setting, vdd):
+    """Control lines that set the four trim codes of a setting in a running session."""
+    lines = []
+    for source in all_code_sources(setting, vdd):
+        name, _, _, level = source.split()
+        lines.append(f"alter {name} dc={level}")
+    return lines
+
+
 def dut(setting, vdd, clock=True, reset_release=None):
     """The top level with its bench: supply, references, bridge, clock and pin loads."""
     pins = ["vdd", "0", "clk", "rst_n", "vref", "iref", "exc_p", "exc_n", "sns_p", "sns_n", "dout", "car"]

@@ -50,10 +50,7 @@ class Trimmer:
             return self.cache[key]
         self.runs += 1
         table = f"{self.name}{self.runs:03d}.txt"
-        lines = []
-        for source in spice.all_code_sources(setting, self.vdd):
-            name, _, _, level = source.split()
-            lines.append(f"alter {name} dc={level}")
+        lines = spice.code_alters(setting, self.vdd)
         start, stop, points = SWEEP
         per_decade = int(points / np.log10(stop / start))
         if shifted:
