@@ -25,12 +25,23 @@ class _Cache:
     def evaluations(self):
         return len(self.values)
 
+    def broken_steps(self, key, falling=True):
+        """Pairs of neighbouring evaluated codes between which key(value) moves the wrong way."""
+        codes = sorted(self.values)
+        broken = []
+        for a, b in zip(codes, codes[1:]):
+            step = key(self.values[b]) - key(self.values[a])
+            if step > 0 if falling else step < 0:
+                broken.append((a, b))
+        return broken
+
+    def not_monotonic(self):
+        listing = ", ".join(f"{code}: {self.values[code]:.6g}" for code in sorted(self.values))
+        return f"{self.name} is not monotonic over the evaluated codes ({listing})"
+
     def check_monotonic(self, key, falling=True):
-        ordered = [key(self.values[code]) for code in sorted(self.values)]
-        steps = [b - a for a, b in zip(ordered, ordered[1:])]
-        if any(step > 0 if falling else step < 0 for step in steps):
-            listing = ", ".join(f"{code}: {self.values[code]:.6g}" for code in sorted(self.values))
-            raise ValueError(f"{self.name} is not monotonic over the evaluated codes ({listing})")
+        if self.broken_steps(key, falling):
+            raise ValueError(self.not_monotonic())
 
 
 class _Guess:
@@ -158,15 +169,9 @@ def _search_q(measure_q, bits, known):
                 low = middle
             else:
                 high = middle
-    try:
-        q.check_monotonic(lambda value: 1 / value)
-    except ValueError as error:
-        codes = sorted(q.values)
-        suspects = set()
-        for a, b in zip(codes, codes[1:]):
-            if 1 / q.values[b] > 1 / q.values[a]:
-                suspects.update((a, b))
-        raise _NotMonotonic(str(error), q.values, suspects) from None
+    broken = q.broken_steps(lambda value: 1 / value)
+    if broken:
+        raise _NotMonotonic(q.not_monotonic(), q.values, {code for step in broken for code in step})
     return low, q(low), q.evaluations
 
 
