@@ -164,7 +164,7 @@ The Python measurement code in `hoisense/` (estimator, pole fit, phase margin, c
 
 ### Model parameters
 
-The real-number model takes its parameters from block simulations at one corner. Run `python3 -m hoisense.modelparams OUT.json` as a command bench under signoff (it includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`), and it writes the corner's parameter file and prints every number as `name = number`. It fails when a simulation fails or when the behavioural loop of `hoisense/loop.py` does not convert a +0.45 pF bridge within 5% FS on the measured set.
+The real-number model takes its parameters from block simulations at one corner. The `model` bench calls `hoisense.modelparams.measure`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in its own decks and writes the corner's parameter file. Run as `python3 -m hoisense.modelparams OUT.json` inside a signoff command bench, it also prints every number as `name = number`. It fails when a simulation fails or when the behavioural loop of `hoisense/loop.py` does not convert a +0.45 pF bridge within 5% FS on the measured set.
 
 | Runs | Parameters |
 |---|---|
@@ -172,7 +172,7 @@ The real-number model takes its parameters from block simulations at one corner.
 | 20 clocks of the comparator, DAC, carrier driver and bridge around virtual grounds held at 0.9 V | DAC currents, delay and RZ edges, VREF, Rin and R12 |
 | `.noise` of the whole circuit with CLK held | input noise, thermal SNR |
 
-The response of resonator 1 from the sense pins is its virtual-ground response times 1/(1 + s tau) to six digits, so tau is taken from their ratio and resonator 1 is the trim's fit with that pole removed. Resonator 2 is the trim's ratio of the two outputs times R12, read from a copy of the resistor at the corner. Each fitted numerator is matched to g (1 + s/wz) at fs/4. The DAC currents are the mean currents of quiet stretches of each half period, and every edge is placed where a rectangular pulse of those currents delivers the charge that was measured, so the switches' own charge shows up as edge time. The noise is an estimate, because ngspice has no periodic noise analysis: the clock is held and the DAC sits in one state.
+In the runs of commit 18b5ddf below, the response of resonator 1 from the sense pins was its virtual-ground response times 1/(1 + s tau) to six digits, so tau is taken from their ratio and resonator 1 is the trim's fit with that pole removed. Resonator 2 is the trim's ratio of the two outputs times R12, read from a copy of the resistor at the corner. Each fitted numerator is matched to g (1 + s/wz) at fs/4. The DAC currents are the mean currents of quiet stretches of each half period, and every edge is placed where a rectangular pulse of those currents delivers the charge that was measured, so the switches' own charge shows up as edge time. The noise is an estimate, because ngspice has no periodic noise analysis: the clock is held and the DAC sits in one state.
 
 Commit 18b5ddf on the extracted resonator gave these sets (`signoff sim ... --samples 0`):
 
@@ -216,7 +216,7 @@ In the clean-clone CI run of 8ab98b0 every fault was caught. Under its fault, `p
 
 The first resonator (OTA, Rn, Rp, Cn, Cp, both banks and the limiter) is drawn by `layout/resonator.tcl`, a Magic script that places the PDK's generated devices and draws straight wires. `make layout` writes `build/resonator.gds` and then `build/resonator_extracted.spice`, the netlist that every whole-circuit bench of `signoff/hoisense.toml` simulates in place of the cell's schematic. `signoff/resonator.toml` checks the cell with DRC and LVS and trims it on its own.
 
-The simulated netlist is the project's own extraction, named by the `extracted` key of both configurations. `layout/extract.tcl` has Magic extract the cell with every kit device flattened into it (capacitance only), which gives the same devices and the same wiring capacitance, net by net, as signoff's own extraction. `hoisense/extraction.py` then merges every group of equal MIM units on the same two nets into one device with m = mult = N. That keeps the group's capacitance at every corner and the spread of its mismatch, which the PDK scales by 1/sqrt(w l mult), and it cuts 3460 MIM units to 70 devices. signoff matches the netlist against the schematic before any bench uses it.
+The simulated netlist is the project's own extraction, named by the `extracted` key of both configurations. `layout/extract.tcl` has Magic extract the cell with every kit device flattened into it (capacitance only), which gives the same devices and the same wiring capacitance, net by net, as signoff's own extraction. `hoisense/extraction.py` then merges every group of equal MIM units on the same two nets into one device with m = mult = N. That keeps the group's capacitance at every corner and the spread of its mismatch, which the PDK scales by 1/sqrt(w l mult), and it cuts 3460 MIM units to 70 devices (`make layout` on commit 88eb8ca, whose layout script and extraction are those of 8ab98b0). signoff matches the netlist against the schematic before any bench uses it.
 
 - Fixed Cn and Cp are 8 and 16 large MIM units of 28.33 um per side, interleaved Cp Cn Cp, with one 19.41 um unit on each Rp-Cp midpoint.
 - Every frequency-bank bit is built from the one 4.46 um unit. Cp has exactly twice the units of Cn, in Cp Cn Cp columns, so each bit's Cp and Cn share a centroid. On each side the column triplets of bits 8 to 5 run in the order 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8, so those four bits share one centroid too. The three columns of bits 4 to 0 sit at the middle of the array, mirrored about its centre line against the other side's, and a ring of dummy units tied to VSS surrounds the bank. The Q bank uses its own 3.39 um unit in three columns on each side, with dummy units in its empty slots and a ring of its own dummy units tied to VSS.
@@ -224,7 +224,7 @@ The simulated netlist is the project's own extraction, named by the `extracted` 
 - The input pair is D A A B B B B A A D with 48 um fingers and gates contacted at both ends, the common-mode pair is ABBA with end dummies, and Rn and Rp are interleaved units of one resistor between dummies.
 - The bank switches and the OTA's large devices are single wide fingers, because every finger is a device of its own in the extracted netlist.
 
-The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 8ab98b0), and its extracted wiring adds 35.7 pF. Magic's extraction holds 3460 MIM units (dummies included), 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 70 devices.
+The cell covers 1.23 mm2 (`signoff run signoff/resonator.toml` in the clean-clone run of 8ab98b0). In the same `make layout` on 88eb8ca its extracted wiring adds 35.7 pF, and Magic's extraction holds 3460 MIM units (dummies included), 133 MOSFETs, 61 resistors and 1085 wiring capacitors, and the merged netlist that the benches simulate holds the same MOSFETs, resistors and capacitors with the MIM units in 70 devices.
 
 ![Resonator layout](doc/resonator_layout.png)
 
