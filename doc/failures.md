@@ -181,7 +181,7 @@ With the measured DAC edges the Python loop of `hoisense/loop.py` recovered 0 pF
 The first centre-frequency estimate of the model took the phase slope against a nominal sine averaged over whole periods. It read 3e-7 off for a ring 2.7% from the nominal and 2.7e-5 off on a 300-cycle damped ring in Icarus, because the averaging cancels the image at twice the frequency only at the nominal. A least-squares fit of a damped sinusoid now follows the phase-slope start, and both simulators agree to 5e-7.
 
 ## Model noise counted at half its power
-The first `model` bench read a peak SNDR only 0.4 dB under the thermal SNR of its own `.noise` estimate, although a sine of the imbalance puts half its power into each sideband and should sit about 3 dB under. The parameter file gives the input noise as the equivalent of the differential current, which the `.noise` run refers to the differential sense-pin source, but the model halved its power once more as if it were each side's own noise. The model now injects the file's density as it stands, and both design parameter sets come from one function. At tt the peak at the AC-fitted codes fell from 85.8 to 82.8 dB (outside CI, on the parameters of the clean-clone run of 1ba9a99).
+The first `model` bench read a peak SNDR only 0.4 dB under the thermal SNR of its own `.noise` estimate, although a sine of the imbalance puts half its power into each sideband and should sit about 3 dB under. The parameter file gives the input noise as the equivalent of the differential current, which the `.noise` run refers to the differential sense-pin source, but the model halved its power once more as if it were each side's own noise. The model now injects the file's density as it stands, and both design parameter sets come from one function. At tt the peak at the AC-fitted codes fell from 85.8 to 82.8 dB on the same parameters, from a `signoff sim` run of the `model` bench outside CI.
 
 ## Production trim from single COUNT windows missed the SNDR limit
 In the clean-clone run of 1ba9a99 the `model` bench read 79.25 dB of peak SNDR at ss_cold, with both resonators detuned by the test-mode error (-0.32%), one COUNT (0.39%) and half a bank step (0.25%) on the same side. With the noise counted right and 2^18-sample records, the same parameters gave 79.3 dB at ss_cold outside CI. The trim procedure now adds four consecutive COUNT windows, whose sum resolves 0.1%, and the same parameters gave 81.4, 83.5 and 82.0 dB at ss_cold, tt and ff_hot. The records grew from 2^16 to 2^18 samples because 33 in-band bins left about 1 dB of scatter in the figure.
