@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Once the resonator is drawn, the Miller fault in ``circuits/ota.spice`` no longer reaches the simulation.
      - blocker
      - The whole-circuit benches simulate the extracted cell, and the fault is ``tests/faults/layout_miller_unit.patch``, which gives the positive side one of its two Miller units in the drawing and in the schematic alike; ``make layout`` rebuilds the GDS and the extracted netlist under the fault. The schematic takes part because signoff simulates the project's extraction only when it matches the schematic, so a slip in the drawing alone is LVS's to catch (the open-unit fault of ``signoff/resonator.toml``), and this one is left to the stability rows.
-     - The faults check of ``signoff/hoisense.toml``. A hand run of ``stability`` at ss_cold under the patch read 54.4 deg (resonator 1) and 48.7 deg (resonator 2) at 125 C, against 65.1 and 59.2 deg without it. ``signoff run signoff/hoisense.toml --only faults`` on the merged extraction, outside CI: pm_dm_res1 from 54.30 deg (ss_cold, 125 C) to 66.87 deg. In the clean-clone CI runs of ccf0ee8 and c4973e6 the catch was voided by a Q search at ff_hot, 27 C that gave no value (``doc/failures.md``), and the search now survives both cases. In the clean-clone CI run of 8ab98b0 the fault was caught with every run giving a value.
+     - The faults check of ``signoff/hoisense.toml``. A hand run of ``stability`` at ss_cold under the patch read 54.4 deg (resonator 1) and 48.7 deg (resonator 2) at 125 C, against 65.1 and 59.2 deg without it. ``signoff run signoff/hoisense.toml --only faults`` on the merged extraction, outside CI: pm_dm_res1 from 54.30 deg (ss_cold, 125 C) to 66.87 deg. In the clean-clone CI runs of ccf0ee8 and c4973e6 the catch was voided by a Q search at ff_hot, 27 C that gave no value (``doc/failures.md``), and the search now survives both cases. In the clean-clone CI run of 8ab98b0 the fault was caught with every run giving a value. In the clean-clone run of 3e4f091 it was voided again by a third form of the same cause, which is still open (``doc/failures.md``).
    * - DR27
      - Bank bits drawn from larger units drift apart from the LSB unit between corners while LVS passes.
      - major

@@ -210,7 +210,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `bias_mirror_diode` | the bias block's PMOS mirror diode at half the width of its outputs | `power` |
 | `counter_short_window` | the counter closes its window after 511 comparisons | `counter_bench` |
 
-In the clean-clone CI run of 8ab98b0 every fault was caught. Under its fault, `pm_dm_res1` read 54.24 deg at ss_cold, 125 C, `sndr_peak` 77.1, 78.6 and 77.5 dB at ss_cold, tt and ff_hot, `power` 3.26 mW and `counter_bench` 1382 failures, and LVS found the opened unit.
+In the clean-clone CI run of 8ab98b0 every fault was caught. In the run of 3e4f091 the Miller fault was not counted, because its stability run at ff_hot, 27 C gave no value (`doc/failures.md`), so its catch is flaky until that is fixed. Under its fault, `pm_dm_res1` read 54.24 deg at ss_cold, 125 C, `sndr_peak` 77.1, 78.6 and 77.5 dB at ss_cold, tt and ff_hot, `power` 3.26 mW and `counter_bench` 1382 failures, and LVS found the opened unit.
 
 ## Layout
 

@@ -166,7 +166,7 @@ The first version of the project's extraction extracted the drawn cell hierarchi
 ## Miller fault not counted in a CI run
 In the clean-clone CI run of ccf0ee8 the planted Miller fault was not counted as caught. At ff_hot, 27 C, the second resonator's Q search fitted Q = 1.53 at code 22, between 16.2 at code 0 and -287 at code 23, so the search stopped on a 1/Q that did not fall with the code. The same faulted netlist on this machine fitted Q = -1843 at code 22 and chose code 21, which puts code 22 a hair past the threshold, and no cause was found for the other fit. A single run without a value voids the row's catch. The Q search now measures each code that breaks the 1/Q trend once more on a frequency grid shifted by half a step, and gives up only if the trend is still broken (`tests/test_trimsearch.py` replays the case).
 
-In the clean-clone CI run of c4973e6 the same fault voided its catch again at ff_hot, 27 C, now on this machine. The second resonator's fit at Q code 31 read 137 kHz and Q = 0.3, on the first grid and on the shifted one. The AC run's operating point had failed gmin and source stepping and come from ngspice's transient fallback, which on an undamped code ends somewhere on the growing oscillation, so the run linearised a point that is no equilibrium. The Q bank holds f0 within 2%, so the Q search now counts a fit more than 10% from the frequency code's own f0 as an undamped code (`tests/test_trim.py`). A damped code whose fit lands that far off still stops the search.
+In the clean-clone CI run of c4973e6 the same fault voided its catch again at ff_hot, 27 C, now on this machine. The second resonator's fit at Q code 31 read 137 kHz and Q = 0.3, on the first grid and on the shifted one. The AC run's operating point had failed gmin and source stepping and come from ngspice's transient fallback, which on an undamped code ends somewhere on the growing oscillation, so the run linearised a point that is no equilibrium. The Q bank holds f0 within 2%, so the Q search now counts a fit more than 10% from the frequency code's own f0 as an undamped code (`tests/test_trim.py`). A damped code whose fit lands that far off still stops the search. In the clean-clone CI run of 3e4f091 it failed a third time in another form. The first resonator's fit at Q code 31, again on a transient-fallback operating point, read 489.6 kHz and Q = -118 against -53 at code 27, so the 1/Q trend broke within the 10% band. The cause is still open. It lies in the operating point, which ought to be the direct solution at every code, not in the search, and the catch stays flaky until that is fixed.
 
 ## Model input network from the drop across Rin
 The model's input time constant was first taken from the voltage across Rin, which gave a wrong tau, because near f0 the virtual ground moves by the output over the OTA's gain, many times the drop across Rin. tau now comes from the ratio of the sense-pin response to the response to a current at the virtual ground, which is one pole to six digits.
