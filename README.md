@@ -17,12 +17,12 @@ hoisense is a capacitance-to-digital front end for industrial and automotive pos
 
 ## Key features
 
-- Bridge of 4 pF with up to +/-1 pF imbalance, excited at fs/4 between VREF and ground.
+- Bridge excited at fs/4 between VREF and ground. Each arm is C0 +/- dC/2 with C0 = 4 pF (C0 + dC/2 from EXC_P to SNS_P and from EXC_N to SNS_N). The imbalance is dC, with a full scale of +/-1 pF.
 - Fourth-order one-bit bandpass NTF with both zero pairs at fs/4, out-of-band gain 1.5, four DAC coefficients from NRZ and return-to-zero pulses into both resonators.
 - Single-amplifier resonators on fully differential two-stage Miller OTAs with continuous-time common-mode feedback.
 - 9-bit frequency bank (binary, scales Cn and Cp together) and 5-bit Q bank (each step adds u to Cp and removes u/2 from Cn) in each resonator.
 - Production test mode: the loop opens, the first resonator oscillates against a TEST-only amplitude limiter, and a SystemVerilog counter reports its frequency.
-- 1.62 to 1.98 V, -40 to 125 C, 1.73 mW at 1.8 V (extracted resonators, results table below).
+- 1.62 to 1.98 V and -40 to 125 C, with the frequency codes chosen at the operating temperature and supply. 1.73 mW at 1.8 V (extracted resonators, results table below).
 - First resonator drawn in Magic from the PDK's device generators, clean in DRC and LVS, and simulated from its extracted netlist in every whole-circuit bench.
 - A real-number SystemVerilog model of the modulator, run in Verilator and Icarus, whose parameters come from block simulations of the transistors at each corner and which carries the SNDR records.
 - The test-mode counter signed off in logic: a self-checking testbench around the model, a reset test in Icarus, and the stock OpenROAD flow on sky130hd.
@@ -59,7 +59,7 @@ The figures below come from `.ci/run` on a clean clone of commit 8ab98b0 on 8 co
 | Model imbalance error at +0.45 and -0.9 pF (9) | +0.68, -1.38 | +0.18, -0.40 | -0.15, +0.23 |  | % FS |
 | Model less transistors, imbalance at +0.45 and -0.9 pF (9) | +0.13, -0.16 | +0.14, -0.19 | +0.19, -0.53 |  | % FS |
 
-(1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors, pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale, with its sign.
+(1) `imbalance` bench: both resonators trimmed by AC pole fit at the corner, then 256 clock cycles of the whole circuit (`circuits/hoisense.spice`) with the bridge as four capacitors (each arm is C0 +/- dC/2 with C0 = 4 pF, C0 + dC/2 from EXC_P to SNS_P and from EXC_N to SNS_N, and the imbalance is dC, with a full scale of +/-1 pF), pin parasitics of 1 pF, CLK through 50 Ohm with 2 ns edges, VREF through 50 Ohm and IREF through 100 MOhm. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale, with its sign.
 (2) `trim` bench: AC runs of the whole circuit with CLK held high and the carrier in reset, pole fit of each resonator with all its real loads. The first resonator is read with the second at Q code 0.
 (3) `trim` bench of `signoff/resonator.toml`: two instances of the drawn cell with the bridge, Rin, R12, and IB and VCM from bench sources.
 (4) `mismatch` bench, 40 fixed seeds of the kit's mismatch models: frequency trim of the first resonator, then the OTA's gain at 500 kHz read in place from the same AC session.
@@ -121,11 +121,13 @@ In normal operation each resonator uses the frequency code nearest fs/4 and the 
 
 Normal operation needs CLK, VREF, IREF, the trim codes and RST_N high. The bridge imbalance is the real part of the bitstream's fs/4 phasor, taken from DOUT against CAR and CAR delayed by one clock with a Hann window, divided by the design's own gain: VREF, IREF and the DAC weights with their pulse phasors, and the nominal input network 1/(1 + j w0 Rin 2 C0). Nothing is fitted to the answer. `hoisense/imbalance.py` holds the estimator and `circuits/dac_weights.spice` the DAC weights.
 
-To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on the code of commit 32c88bc outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Because f falls about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift), one reading predicts the code nearest fs/4 within 0.4% at every corner. At that code and at its neighbours, add the COUNT of four consecutive windows (read every 512 cycles of CLK after DONE rises), which gives f = sum x fs / 4096 with a quarter of one window's quantization, and keep the code whose f is nearest fs/4. A single window leaves up to one count (0.39%), on top of half a bank step and the test-mode offset, which in the model costs the SNDR limit at ss_cold (see the model's results). The `testmode` bench counts one window, which measures the same frequency.
+To measure a resonator's centre frequency in production, raise TEST with the frequency code under test, set that resonator's Q code to 31 and the other resonator's Q code to 0, and read COUNT no earlier than 1 ms (four windows) after TEST rises. A TEST-switched resistor path from each output to its own positive-feedback virtual ground adds negative damping at every frequency code, so the oscillation grows even at ss_cold, where the Q bank's reach is smallest. The resonator oscillates near its centre frequency, held to 0.12 to 0.17 V per side by the limiter (`testmode` bench on the extracted cell, `signoff sim` on the code of commit 32c88bc outside CI, where COUNT read 0.10 to 0.36% below the AC centre frequency), and COUNT gives f = COUNT x fs / 1024 after every 512-cycle window. Predict the code nearest fs/4 from the reading, taking f to fall about as 1/(332 + code) (the fixed part of about 305 units plus the Q bank and the OTA's shift). This law is only a starting guess, because the fixed part moves with the corner, so set the predicted code and repeat the reading and the prediction from it until the predicted code moves by no more than three codes. At that code and at its neighbours, add the COUNT of four consecutive windows (read every 512 cycles of CLK after DONE rises), which gives f = sum x fs / 4096 with a quarter of one window's quantization, and keep the code whose f is nearest fs/4. If the code kept is the higher or the lower of the three, move one code further that way and compare again, until both neighbours of the kept code lie further from fs/4. A single window leaves up to one count (0.39%), on top of half a bank step and the test-mode offset, which in the model costs the SNDR limit at ss_cold (see the model's results). The `testmode` bench counts one window, which measures the same frequency.
+
+The frequency codes hold only at the temperature and supply at which they were chosen. At fixed codes the centre frequency moves by several percent between 27 C and either end of the temperature range, so choose them again whenever the temperature or the supply moves.
 
 ## Tools and commands
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator, Magic, make, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots). `scripts/setup.sh` installs whatever of these is missing from the package archive, and stops with a message where `signoff`, OpenROAD, Yosys or the flow scripts are missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `signoff run --release`, which allows nothing open, was run on each configuration in the clean clone of 8ab98b0 after its CI run, outside CI. Both ended SIGNOFF PASS: `signoff/hoisense.toml` with its spec check (20 of 20 items, 1318 s) and its four faults (454 s), and `signoff/resonator.toml` with every check. The stretch rows were printed and gate nothing. The 90 dB stretch SNDR was missed (81.7 to 83.5 dB), and the single-count trim stretch row was met (0.41 to 0.71%).
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Icarus Verilog, Verilator, Magic, make, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots). `scripts/setup.sh` installs whatever of these is missing from the package archive, and stops with a message where `signoff`, OpenROAD, Yosys or the flow scripts are missing. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `signoff run --release`, which allows nothing open, was run on each configuration in the clean clone of 8ab98b0 after its CI run, outside CI. Both ended SIGNOFF PASS: `signoff/hoisense.toml` with its spec check (20 of 20 items, 1318 s) and its four faults (454 s), and `signoff/resonator.toml` with every check. The stretch rows were printed and gate nothing. The 90 dB stretch SNDR was missed (81.7 to 83.5 dB), and the single-count trim stretch row was met (0.41 to 0.71%) under its bench's conditions, a first code 40 codes from the AC-trimmed one. From the middle of the bank a single count fails at ss_cold.
 
 To run one conversion of a +0.45 pF bridge at the typical corner, which prints the recovered imbalance (`recovered_pf`) after a trim and a 256-cycle transient of about 12 minutes:
 

@@ -17,11 +17,11 @@ hoisense digitizes a differential capacitive bridge on SKY130. A fourth-order co
 
 ## Features
 
-- Bridge of 4 pF per arm with an imbalance of up to +/-1 pF (full scale), excited between VREF and VSS at fs/4.
+- Bridge excited between VREF and VSS at fs/4. Each arm is C0 +/- dC/2 with C0 = 4 pF (C0 + dC/2 from EXC_P to SNS_P and from EXC_N to SNS_N). The imbalance is dC, with a full scale of +/-1 pF.
 - Fourth-order one-bit bandpass noise shaping with both zero pairs at fs/4, from NRZ and return-to-zero DAC pulses into both resonators.
 - 9-bit frequency bank and 5-bit Q bank in each resonator, set from pins.
 - Production test mode with an on-chip toggle counter that reports the first resonator's oscillation frequency.
-- 1.62 to 1.98 V and -40 to 125 C.
+- 1.62 to 1.98 V and -40 to 125 C, with the frequency codes chosen at the operating temperature and supply.
 
 ## Characteristics
 
@@ -42,7 +42,7 @@ The figures come from the clean-clone CI run of commit 8ab98b0, which ended SIGN
 | Power while converting, 1.8 V, 27 C | | 1.73 | | 2.5 max | mW | transistors (6) |
 | Mismatch samples passing, 1.62 V, -40 C, slow | 40 of 40 | | | 39 of 40 min | | transistors (7) |
 
-(1) 256 clock cycles of the whole circuit after a trim by AC pole fit, with the bridge as four capacitors and 1 pF of pin capacitance on each node. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
+(1) 256 clock cycles of the whole circuit after a trim by AC pole fit, with the bridge as four capacitors and 1 pF of pin capacitance on each node. Each arm is C0 +/- dC/2 with C0 = 4 pF (C0 + dC/2 from EXC_P to SNS_P and from EXC_N to SNS_N). The imbalance is dC, with a full scale of +/-1 pF. The error is the recovered imbalance less the true one, in percent of the 1 pF full scale.
 (2) Real-number model with its parameters measured from block simulations at the corner, both resonators detuned as the four-window production trim leaves them. A sine of the imbalance at 214 Hz gives two sidebands at fs/4 +/- 214 Hz, each record holds 2^18 samples after 4096 settling cycles with a Hann window, and the 1 kHz band holds 132 bins of 7.6 Hz. The thermal SNR is an estimate from `.noise` with CLK held, for a constant full-scale imbalance.
 (3) AC runs of the whole circuit with CLK held and pole fits of the first resonator with all its real loads. The untrimmed figure is taken at frequency code 256.
 (4) Steps 1 to 3 of the trim procedure below at a frequency code 40 codes from the trimmed one, with a 1.2 uA kick into the sense pins and 240 cycles of growth in place of the 1 ms wait, and one 512-cycle window, against the AC centre frequency at the same frequency code.
@@ -92,10 +92,12 @@ The production trim measures each resonator's centre frequency with the loop ope
 1. Raise TEST. The DAC is parked, the carrier stops, the limiter and the growth path of both resonators are switched in, and the counter starts.
 2. Set the Q code of the resonator under test to 31 and the other resonator's Q code to 0. Set the frequency code under test.
 3. Wait at least 1 ms (four counter windows), then read COUNT. The oscillation frequency is f = COUNT x fs / 1024, and DONE is high once the first window has closed.
-4. Because f falls about as 1/(332 + code), one reading predicts the code nearest fs/4. Set that code.
-5. At that code and at each neighbour, add the COUNT of four consecutive windows, read every 512 cycles of CLK after DONE rises. The sum gives f = sum x fs / 4096. Keep the code whose f is nearest fs/4.
+4. Predict the code nearest fs/4 from the reading, taking f to fall about as 1/(332 + code). This law is only a starting guess, because the fixed part moves with the corner. Set the predicted code and repeat steps 3 and 4 from it until the predicted code moves by no more than three codes.
+5. At that code and at each neighbour, add the COUNT of four consecutive windows, read every 512 cycles of CLK after DONE rises. The sum gives f = sum x fs / 4096. Keep the code whose f is nearest fs/4. If the code kept is the higher or the lower of the three, move one code further that way and compare again, until both neighbours of the kept code lie further from fs/4.
 6. Trim the second resonator the same way, with the first at Q code 0.
 7. Lower TEST and set each resonator's Q code to the highest code that is still damped.
+
+The frequency codes hold only at the temperature and supply at which they were chosen. At fixed codes the centre frequency moves by several percent between 27 C and either end of the temperature range, so choose them again whenever the temperature or the supply moves.
 
 COUNT counts comparator toggles over 512 clock cycles, so one count is 0.39% of fs/4, and the sum of four windows resolves 0.1%. The windows follow each other without a gap, so their sum is the count of one 2048-cycle window. The test-mode frequency lies a little below the AC centre frequency because of the limiter, and the results table gives that offset at each corner. A trim from single windows can leave both resonators about 1% off at ss_cold, which the model puts below 80 dB of SNDR.
 

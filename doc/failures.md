@@ -185,3 +185,6 @@ The first `model` bench read a peak SNDR only 0.4 dB under the thermal SNR of it
 
 ## Production trim from single COUNT windows missed the SNDR limit
 In the clean-clone run of 1ba9a99 the `model` bench read 79.25 dB of peak SNDR at ss_cold, with both resonators detuned by the test-mode error (-0.32%), one COUNT (0.39%) and half a bank step (0.25%) on the same side. With the noise counted right and 2^18-sample records, the same parameters gave 79.3 dB at ss_cold outside CI. The trim procedure now adds four consecutive COUNT windows, whose sum resolves 0.1%, and the same parameters gave 81.4, 83.5 and 82.0 dB at ss_cold, tt and ff_hot. The records grew from 2^16 to 2^18 samples because 33 in-band bins left about 1 dB of scatter in the figure.
+
+## Trim procedure chose its code from one reading
+The datasheet's production trim predicted the code nearest fs/4 from one test-mode reading, with f taken to fall as 1/(332 + code), and then compared only that code and its two neighbours. At ss_cold the fixed part lies far from 332 units, so from the middle of the bank the prediction falls many codes short, and the comparison cannot walk back to the right one. The `testmode` bench did not show it, because it starts 40 codes from the AC-trimmed code. The procedure now repeats the reading and the prediction until the predicted code moves by no more than three codes, and the four-window comparison moves on until both neighbours of the kept code lie further from fs/4. No run of the new procedure was made in this project.
